@@ -1,0 +1,210 @@
+Design review
+=============
+
+The plan for ``dac_stage`` (TUMBL architecture) was examined once, before any
+cell was designed, by three reviewers who had only the requirements and the
+plan. One took ordinary operation, one took limits, errors and mode changes,
+and one took the budgets. Every finding rests on a concrete case worked with
+the kit's models and hand calculations, and the plan was corrected for each
+finding without easing any requirement.
+
+Of the parts named below, only the MiM unit array ``dac_caparray`` is built.
+It has its own geometry checks for centroid coincidence and the dummy ring
+(``make check-geometry``), and the sign-off configuration runs DRC, LVS, PEX
+and LEF on it. A row whose part is not built yet names that part and the
+testbench that will carry its test.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - ``ota_ac`` tied each output to its input through a plain inductor, so
+       VG sat at the output CM of 0.9 V. The PMOS pair would then need a
+       common source of 2.04 V at tt and 2.15 V at ss and -40 C. It carries
+       1.4 uA instead of 60 uA, the UGF falls to about 2 MHz and the trim
+       search ends at code 15 in every testbench.
+     - serious
+     - The DC path from each output to its VG contains a source of
+       VCMI - VCMO (-0.70 V) in series, so VG sits at VCMI (0.20 V).
+     - The operating-point guard of DR2 in ``ota_ac``. Not built yet,
+       because the OTA and its testbenches are not built yet.
+   * - DR2
+     - ``ota_loop`` and ``dac_noise`` had only capacitive feedback and left
+       the differential and CM loops open at DC. The differential output
+       then settles at the gain times the input offset. At a gain of 2000,
+       0.4 mV of offset (about what 2 Ohm of unequal sink and source wiring
+       gives) drives an output to the rail. A fixed CMC source leaves the CM
+       loop open with a gain of several hundred. Phase margin and noise would
+       be taken at a wrong operating point and no error would be raised.
+     - serious
+     - Every AC and noise testbench closes the differential loop from each
+       output to its VG through 1 TOhm (``noisy=0``) in series with the
+       VCMI - VCMO source, and drives CMC from an ideal CM servo through
+       1 TOhm.
+     - The operating-point guard in every AC and noise testbench. It prints
+       OUTP, OUTN, VGP, VGN and CMC and voids the run unless the output CM is
+       within 20 mV of VCMO, the differential output within 10 mV of zero and
+       the VG CM within 20 mV of VCMI. Not built yet.
+   * - DR3
+     - VREFP at 1.30 V equalled the top of the output range then stated. At
+       125 C and code 15, two-device stacks reach only 1.25 to 1.28 V at the
+       top and 0.54 to 0.58 V at the bottom. The gain at codes 0 and 14 fell
+       about 20 dB below its value at 0.9 V, which gives a code error of
+       0.055 LSB against the 0.05 LSB limit. Nothing measured it, because
+       ``code_match`` ran at 27 C only and ``ota_dc_gain`` at 0.9 V only.
+       Plain diode stacks could not bias the cascodes (a PMOS stack carries
+       2.6 uA of its 60 uA).
+     - serious
+     - VREFP and VREFN are 1.25 V and 0.55 V (1.4 V differential full scale).
+       M5 to M10 are sized for a VDS,sat of at most 0.2 V at 125 C and
+       code 15, and the cascode gates come from a low-voltage cascode bias.
+       ``dc_gain_db`` is the lowest of the gains at zero differential output
+       and at the two full-scale outputs, and ``code_match`` is taken at -40,
+       27 and 125 C.
+     - Spec rows ``ota_dc_gain`` from ``ota_ac`` and ``code_match`` from
+       ``dac_codes``, each at the three temperatures. Not built yet, because
+       the OTA and the DAC stage are not built yet.
+   * - DR4
+     - With 1 um long fold sinks at 120 uA, their in-band flicker noise is
+       25.6 to 28.3 uV per side referred to the input, and ``inband_noise``
+       reads 40.1 to 45.2 uV against its 40 uV limit. Wider sinks barely
+       help.
+     - serious
+     - M3 and M4 are 4 um long (about 7 uV per side) and M9 and M10 are 2 um
+       long. The CMFB part of the sinks is a separate device, sized with C_s
+       so that its gate load stays below C_s / 2. The OTA budget is now 12 to
+       14 uV and the total 14 to 18 uV.
+     - Spec row ``inband_noise`` from ``dac_noise``, which prints each
+       device's share of the noise. Not built yet.
+   * - DR5
+     - The replica ``ota`` of the trim search shared VDD with the DUT.
+       ``dac_supply`` then read 589 uA at ss and 125 C for a stage that draws
+       309 uA, and up to 671 uA with the replica left at code 15, against the
+       600 uA limit.
+     - serious
+     - The replica has its own VDD and IBIAS sources, which no supply figure
+       counts. A failed measurement is counted apart from a low one, and a
+       failed measurement at the chosen code voids the run. The binding row
+       ``trim_found`` catches a search that found no code.
+     - ``dac_supply`` run with and without the trim replica, and the two
+       currents must agree within 1 uA. Spec row ``trim_found``. Not built
+       yet, because the DAC stage and the trim search are not built yet.
+   * - DR6
+     - No check caught an open CMFB sense capacitor. The DC level of CMC
+       comes from the refresh charge balance, so with one C_s removed the
+       settled outputs at every code stay the same (a behavioural deck agreed
+       to five digits), and ``dac_step`` sees only the first transfer. Only
+       the output CM moves, by up to 231 mV during a full-scale step. With
+       both C_s removed, a differential step moves nothing.
+     - serious
+     - An own CMFB step test with two measures. The peak output-CM excursion
+       during a code 0 to 14 step must stay within 20 mV, and the output-CM
+       deviation 50 ns after a 100 fC CM charge kick in PHI1 must stay within
+       20 mV. The planted fault ``cmfb_sense_open`` has one patch that opens
+       one capacitor and one that opens both.
+     - The own CMFB step test, which the planted fault names as its catcher.
+       Not built yet, because the OTA is not built yet.
+   * - DR7
+     - ``cm_error`` is a 3-sigma figure about the mean, so it cannot see a
+       systematic offset. The settled CM error contains terms that loop gain
+       does not divide (the CMC offset from VBN and q / (2 C_r) for a charge
+       q per cycle), and 1 fC per cycle gives 10 mV. A short transient also
+       reads part of the initial condition, because the refresh corrects by a
+       factor of 0.8 per cycle.
+     - minor
+     - Stretch row ``cm_error_nominal`` without mismatch, a transient of at
+       least 30 cycles, VBN from a replica of the CMFB device and C_r sized
+       for under 5 mV of injection error.
+     - ``ota_cm`` at nominal and over 40 samples, giving the rows
+       ``cm_error_nominal`` and ``cm_error``. Not built yet.
+   * - DR8
+     - The extracted netlist gives each MiM unit only its w and l, and the
+       kit's mismatch exists only when ngspice evaluates the model under the
+       run's seed. A script that reads capacitances from the netlist gets
+       equal weights in all 40 THD samples, so DWA on and off agree.
+     - minor
+     - Each sample measures every unit's capacitance in ngspice under its
+       seed and feeds those weights to the behavioural loop.
+     - ``dac_thd`` prints ``weight_spread_pct`` and fails when it is zero.
+       The extracted ``dac_caparray`` it reads is built. The behavioural DWA
+       loop and ``dac_thd`` are not built yet.
+   * - DR9
+     - At ss and -40 C, an OUT transmission gate of 1 um and 2 um devices has
+       1.5 kOhm at 0.5 V but 63.5 kOhm at 0.9 V and 121 kOhm at 1.0 V, so R_s
+       no longer dominates. R_s itself reaches 20.4 kOhm there. A minimum
+       gate would need 195 ns to settle, more than T/2 (177.2 ns).
+     - minor
+     - The gate is sized at ss and -40 C for at most R_s / 4 between 0.55 V
+       and 1.25 V, and low-threshold devices are allowed for it. ``dac_step``
+       adds a 6 to 8 step.
+     - Spec row ``dac_settling`` from ``dac_step`` (error at T/2 of at most
+       0.1 % of full scale) with the code 0 to 14 step and the 6 to 8 step.
+       Not built yet, because the switches of ``dac_core`` are not built yet.
+   * - DR10
+     - The VSG figures for headroom came from the L = 0.5 um rows, and the
+       load and feedback factor in the plan contradicted each other (1.3 pF
+       of series load implies a beta of 0.886, not 0.93).
+     - minor
+     - Headroom is taken at L = 1 um and the real current density, which
+       leaves the tail 0.33 V at ss and -40 C and code 15 once VCMI moved to
+       0.20 V. C_p is stated once as about 0.6 pF, which gives a beta of 0.95
+       in PHI2 and 0.93 in PHI1.
+     - ``ota_loop`` prints ``crossover_mhz`` and ``beta`` so that they can be
+       compared with the UGF from ``ota_ac``. Not built yet.
+   * - DR11
+     - The settling and kT/C lines of the budget lacked the passive corners.
+       At ss and -40 C, R_s = 20.2 kOhm and C_u = 295 fF give a time constant
+       of 6.0 ns and 41 ns for 6.9 time constants. At ff and 125 C,
+       C_u = 227.5 fF gives 9.9 uV of kT/C noise. Both budgets still close.
+     - minor
+     - The budget table carries both corners, and the kT/C script takes C_u
+       from each corner's extracted netlist.
+     - The kT/C script in ``dac_noise``, run at every corner. The PEX of
+       ``dac_caparray`` that it reads is built. The script is not written
+       yet.
+   * - DR12
+     - The sign-off run was part of both ``make`` and ``make test``, so CI
+       would have run it twice.
+     - minor
+     - ``.ci/run`` calls ``make test`` alone, which runs the sign-off once.
+     - The CI job, since ``.ci/run`` makes no other call to ``make``. Built
+       in this change.
+
+Second review
+-------------
+
+A second review of the plan was made by one person, from reading alone.
+Nothing was simulated for it.
+
+Case 1 concerns the trim. The plan takes every row at the code that the trim
+search picks for that corner, temperature and sample (the plan, section
+Verification). TRIM[3:0] is a static input, however, and the codec sets it
+once. A die trimmed at 27 C to a UGF of 34 MHz would have about 26 MHz at
+125 C, below the 30 MHz limit of ``ota_ugf``. Every row still passes, because
+the testbench searches again at 125 C and picks a higher code.
+
+The case is not built yet. The OTA and the trim search will follow one of two
+rules when they are built. Either one TRIM code serves all corners and
+temperatures, is stated in the datasheet and every binding row is taken at
+it, or the OTA gets an on-chip bias that tracks gm. Until then the case
+stands in the pending list as ``miss:trim_code_per_corner``.
+
+Checked without a failing case
+------------------------------
+
+The output recursion, the 172 kHz cutoff and the kT/C derivation were worked
+through and gave no failing case. The same holds for the supply current of
+about 310 uA at mid-code and 390 uA at code 15, and for the settling of a
+code 0 to 14 transfer in a macromodel (within 0.001 % of full scale by 170 ns
+at four corners). The phase margin of 83 to 84 degrees with R_s in the unit
+branches, the array area of 0.022 mm2 and the transient cost of 2.3 s per
+clock cycle for a 3,600-node deck also gave none.

@@ -1,0 +1,433 @@
+//! Geometry checks of a written GDS: net tracing from labels, centroid
+//! coincidence of unit groups and point-symmetric pairs, and the dummy ring.
+
+use std::collections::{BTreeMap, HashMap};
+
+use crate::desc::MimArray;
+use crate::gds::Flat;
+use crate::geom::{Point, Rect};
+use crate::tech::Layer;
+
+/// Largest distance of a group's or a pair's centroid from the array centre.
+pub const CENTROID_LIMIT_NM: f64 = 5.0;
+
+struct Index {
+    bucket: i64,
+    cells: HashMap<(i64, i64), Vec<usize>>,
+}
+
+impl Index {
+    fn new(rects: &[(usize, Rect)]) -> Index {
+        let mut index = Index { bucket: 4000, cells: HashMap::new() };
+        for (id, r) in rects {
+            for key in index.keys(r) {
+                index.cells.entry(key).or_default().push(*id);
+            }
+        }
+        index
+    }
+
+    fn keys(&self, r: &Rect) -> Vec<(i64, i64)> {
+        let b = self.bucket;
+        let mut keys = Vec::new();
+        for i in r.x0.div_euclid(b)..=r.x1.div_euclid(b) {
+            for j in r.y0.div_euclid(b)..=r.y1.div_euclid(b) {
+                keys.push((i, j));
+            }
+        }
+        keys
+    }
+
+    fn near(&self, r: &Rect) -> Vec<usize> {
+        let mut found: Vec<usize> = self.keys(r).iter().filter_map(|k| self.cells.get(k)).flatten().copied().collect();
+        found.sort();
+        found.dedup();
+        found
+    }
+}
+
+struct Sets(Vec<usize>);
+
+impl Sets {
+    fn find(&mut self, mut a: usize) -> usize {
+        while self.0[a] != a {
+            self.0[a] = self.0[self.0[a]];
+            a = self.0[a];
+        }
+        a
+    }
+
+    fn join(&mut self, a: usize, b: usize) {
+        let (ra, rb) = (self.find(a), self.find(b));
+        if ra != rb {
+            self.0[ra] = rb;
+        }
+    }
+}
+
+const CONDUCTORS: [Layer; 5] = [Layer::Met2, Layer::Met3, Layer::Capm, Layer::Met4, Layer::Met5];
+
+/// Conductor shapes joined through their cuts, with the label of each piece.
+pub struct Nets {
+    shapes: Vec<(Layer, Rect)>,
+    sets: Sets,
+    indexes: HashMap<Layer, Index>,
+    names: HashMap<usize, String>,
+}
+
+impl Nets {
+    pub fn trace(flat: &Flat) -> Result<Nets, String> {
+        let shapes: Vec<(Layer, Rect)> =
+            flat.shapes.iter().filter(|s| CONDUCTORS.contains(&s.layer)).map(|s| (s.layer, s.rect)).collect();
+        let mut indexes = HashMap::new();
+        for layer in CONDUCTORS {
+            let on_layer: Vec<(usize, Rect)> =
+                shapes.iter().enumerate().filter(|(_, s)| s.0 == layer).map(|(i, s)| (i, s.1)).collect();
+            indexes.insert(layer, Index::new(&on_layer));
+        }
+        let mut nets = Nets { sets: Sets((0..shapes.len()).collect()), shapes, indexes, names: HashMap::new() };
+
+        for i in 0..nets.shapes.len() {
+            let (layer, rect) = nets.shapes[i];
+            for j in nets.indexes[&layer].near(&rect) {
+                if j != i && rect.touches(&nets.shapes[j].1) {
+                    nets.sets.join(i, j);
+                }
+            }
+        }
+
+        for cut in flat.shapes.iter().filter(|s| matches!(s.layer, Layer::Via2 | Layer::Via3 | Layer::Via4)) {
+            let (below, above) = match cut.layer {
+                Layer::Via2 => (Layer::Met2, Layer::Met3),
+                Layer::Via3 if !nets.overlapping(Layer::Capm, &cut.rect).is_empty() => (Layer::Capm, Layer::Met4),
+                Layer::Via3 => (Layer::Met3, Layer::Met4),
+                _ => (Layer::Met4, Layer::Met5),
+            };
+            let mut joined = nets.overlapping(below, &cut.rect);
+            joined.extend(nets.overlapping(above, &cut.rect));
+            for pair in joined.windows(2) {
+                nets.sets.join(pair[0], pair[1]);
+            }
+        }
+
+        for text in &flat.texts {
+            let spot = Rect::new(text.at.x, text.at.y, text.at.x, text.at.y);
+            let under: Vec<usize> = nets.indexes[&text.layer]
+                .near(&spot)
+                .into_iter()
+                .filter(|i| nets.shapes[*i].1.contains_point(text.at))
+                .collect();
+            let Some(first) = under.first() else {
+                return Err(format!("label {} at ({}, {}) nm lies on no {:?}", text.text, text.at.x, text.at.y, text.layer));
+            };
+            let root = nets.sets.find(*first);
+            if let Some(other) = nets.names.get(&root) {
+                if *other != text.text {
+                    return Err(format!("labels {other} and {} name one piece of metal", text.text));
+                }
+            }
+            nets.names.insert(root, text.text.clone());
+        }
+        Ok(nets)
+    }
+
+    fn overlapping(&self, layer: Layer, rect: &Rect) -> Vec<usize> {
+        self.indexes[&layer].near(rect).into_iter().filter(|i| self.shapes[*i].1.overlaps(rect)).collect()
+    }
+
+    /// Name of the net of shape `id`, if a label reaches it.
+    fn name(&mut self, id: usize) -> Option<String> {
+        let root = self.sets.find(id);
+        self.names.get(&root).cloned()
+    }
+
+    /// Every capm rectangle with the nets of its two plates.
+    pub fn units(&mut self) -> Vec<UnitNets> {
+        let capm: Vec<usize> = (0..self.shapes.len()).filter(|i| self.shapes[*i].0 == Layer::Capm).collect();
+        let mut units = Vec::new();
+        for id in capm {
+            let rect = self.shapes[id].1;
+            let plate = self.indexes[&Layer::Met3]
+                .near(&rect)
+                .into_iter()
+                .find(|i| self.shapes[*i].1.contains(&rect));
+            let bottom = plate.and_then(|p| self.name(p));
+            units.push(UnitNets { rect, top: self.name(id), bottom });
+        }
+        units
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct UnitNets {
+    pub rect: Rect,
+    pub top: Option<String>,
+    pub bottom: Option<String>,
+}
+
+/// What the description says of the array's groups, for the checks.
+#[derive(Clone, Debug)]
+pub struct ArraySpec {
+    pub groups: Vec<GroupSpec>,
+    pub dummy: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct GroupSpec {
+    pub token: String,
+    pub top: String,
+    pub bottom: String,
+    pub indexed: bool,
+    pub mirror: usize,
+}
+
+impl ArraySpec {
+    pub fn from_description(d: &MimArray) -> Result<ArraySpec, String> {
+        let mut groups = Vec::new();
+        for g in &d.groups {
+            let mirror = d
+                .groups
+                .iter()
+                .position(|o| o.token == g.mirror)
+                .ok_or_else(|| format!("group {}: mirror {} names no group", g.token, g.mirror))?;
+            groups.push(GroupSpec {
+                token: g.token.clone(),
+                top: g.top.clone(),
+                bottom: g.bottom.clone(),
+                indexed: g.indexed,
+                mirror,
+            });
+        }
+        Ok(ArraySpec { groups, dummy: d.dummy.net.clone() })
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct GroupResult {
+    pub token: String,
+    pub units: usize,
+    /// Centroid minus array centre, in nm.
+    pub dx: f64,
+    pub dy: f64,
+}
+
+impl GroupResult {
+    pub fn offset(&self) -> f64 {
+        self.dx.hypot(self.dy)
+    }
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct ArrayReport {
+    /// Array centre in nm.
+    pub center: (f64, f64),
+    pub cols: usize,
+    pub rows: usize,
+    pub groups: Vec<GroupResult>,
+    pub pairs: usize,
+    pub worst_pair: (f64, String),
+    pub ring: usize,
+    pub worst: (f64, String),
+    pub failures: Vec<String>,
+}
+
+impl ArrayReport {
+    pub fn passed(&self) -> bool {
+        self.failures.is_empty()
+    }
+
+    pub fn text(&self) -> String {
+        let mut out = format!(
+            "array centre ({:.3}, {:.3}) um, {} x {} positions\n",
+            self.center.0 / 1000.0,
+            self.center.1 / 1000.0,
+            self.cols,
+            self.rows
+        );
+        for g in &self.groups {
+            out += &format!(
+                "group {}: {} units, centroid offset {:.1} nm (dx {:.1}, dy {:.1})\n",
+                g.token,
+                g.units,
+                g.offset(),
+                g.dx,
+                g.dy
+            );
+        }
+        out += &format!("pairs: {}, worst {} at {:.1} nm\n", self.pairs, self.worst_pair.1, self.worst_pair.0);
+        out += &format!("ring: {} positions\n", self.ring);
+        out += &format!("worst centroid offset {:.1} nm ({}), limit {CENTROID_LIMIT_NM} nm\n", self.worst.0, self.worst.1);
+        for f in &self.failures {
+            out += &format!("FAIL: {f}\n");
+        }
+        out += if self.passed() { "PASS\n" } else { "FAIL\n" };
+        out
+    }
+}
+
+fn classify(unit: &UnitNets, spec: &ArraySpec) -> Option<(usize, Option<usize>)> {
+    let top = unit.top.as_deref()?;
+    let bottom = unit.bottom.as_deref()?;
+    let g = spec.groups.iter().position(|g| g.top == top)?;
+    let group = &spec.groups[g];
+    if group.indexed {
+        let digits = bottom.strip_prefix(group.bottom.as_str())?;
+        let index: usize = digits.parse().ok()?;
+        (index.to_string() == digits).then_some((g, Some(index)))
+    } else {
+        (bottom == group.bottom).then_some((g, None))
+    }
+}
+
+fn describe(unit: &UnitNets) -> String {
+    format!(
+        "{}/{}",
+        unit.top.clone().unwrap_or_else(|| "unnamed".into()),
+        unit.bottom.clone().unwrap_or_else(|| "unnamed".into())
+    )
+}
+
+/// Judges a traced array against its groups. Offsets use doubled
+/// coordinates so that half-nanometre centres stay exact.
+pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
+    let mut report = ArrayReport::default();
+    if units.is_empty() {
+        report.failures.push("no MiM units (capm) in the layout".into());
+        return report;
+    }
+    let bbox = units.iter().map(|u| u.rect).reduce(|a, b| a.union(&b)).expect("units exist");
+    let c2 = bbox.center2();
+    report.center = (c2.x as f64 / 2.0, c2.y as f64 / 2.0);
+
+    // grid positions and the ring
+    let mut xs: Vec<i64> = units.iter().map(|u| u.rect.center2().x).collect();
+    let mut ys: Vec<i64> = units.iter().map(|u| u.rect.center2().y).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+    report.cols = xs.len();
+    report.rows = ys.len();
+    let mut at: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
+    for (i, u) in units.iter().enumerate() {
+        let p = u.rect.center2();
+        let col = xs.binary_search(&p.x).expect("listed");
+        let row = ys.binary_search(&p.y).expect("listed");
+        at.entry((col, row)).or_default().push(i);
+    }
+    if report.cols < 3 || report.rows < 3 {
+        report.failures.push(format!("{} x {} positions leave no room for a dummy ring", report.cols, report.rows));
+    }
+    for col in 0..report.cols {
+        for row in 0..report.rows {
+            let held = at.get(&(col, row)).map_or(0, |v| v.len());
+            if held != 1 {
+                report.failures.push(format!("grid position ({col}, {row}) holds {held} units"));
+            }
+            let ring = col == 0 || row == 0 || col + 1 == report.cols || row + 1 == report.rows;
+            if !ring || held != 1 {
+                continue;
+            }
+            report.ring += 1;
+            let unit = &units[at[&(col, row)][0]];
+            let dummy = Some(spec.dummy.clone());
+            if unit.top != dummy || unit.bottom != dummy {
+                report.failures.push(format!(
+                    "ring position ({col}, {row}) holds a unit on {}, not a dummy on {}",
+                    describe(unit),
+                    spec.dummy
+                ));
+            }
+        }
+    }
+
+    // sort the active units into groups
+    let mut members: Vec<Vec<(usize, Option<usize>)>> = vec![Vec::new(); spec.groups.len()];
+    for (i, u) in units.iter().enumerate() {
+        let dummy = Some(spec.dummy.clone());
+        if u.top == dummy && u.bottom == dummy {
+            continue;
+        }
+        match classify(u, spec) {
+            Some((g, index)) => members[g].push((i, index)),
+            None => report.failures.push(format!(
+                "unit at ({:.3}, {:.3}) um on {} belongs to no group",
+                u.rect.center2().x as f64 / 2000.0,
+                u.rect.center2().y as f64 / 2000.0,
+                describe(u)
+            )),
+        }
+    }
+
+    let consider = |report: &mut ArrayReport, offset: f64, place: String| {
+        if offset > report.worst.0 || report.worst.1.is_empty() {
+            report.worst = (offset, place.clone());
+        }
+        if offset > CENTROID_LIMIT_NM {
+            report.failures.push(format!("centroid offset {offset:.1} nm of {place} exceeds {CENTROID_LIMIT_NM} nm"));
+        }
+    };
+
+    for (g, group) in spec.groups.iter().enumerate() {
+        let list = &members[g];
+        if list.is_empty() {
+            report.failures.push(format!("group {} has no units", group.token));
+            continue;
+        }
+        let n = list.len() as f64;
+        let sx: i64 = list.iter().map(|(i, _)| units[*i].rect.center2().x).sum();
+        let sy: i64 = list.iter().map(|(i, _)| units[*i].rect.center2().y).sum();
+        let dx = (sx as f64 / n - c2.x as f64) / 2.0;
+        let dy = (sy as f64 / n - c2.y as f64) / 2.0;
+        let result = GroupResult { token: group.token.clone(), units: list.len(), dx, dy };
+        consider(&mut report, result.offset(), format!("group {}", group.token));
+        report.groups.push(result);
+        if group.indexed {
+            let mut indices: Vec<usize> = list.iter().filter_map(|(_, i)| *i).collect();
+            indices.sort();
+            if indices.iter().enumerate().any(|(k, v)| k != *v) {
+                report.failures.push(format!("group {} is not numbered 0 to {} once each", group.token, list.len() - 1));
+            }
+        }
+    }
+
+    // point-symmetric pairs
+    for (g, group) in spec.groups.iter().enumerate() {
+        let mirror = &spec.groups[group.mirror];
+        for (i, index) in &members[g] {
+            let p = units[*i].rect.center2();
+            let want = Point::new(2 * c2.x - p.x, 2 * c2.y - p.y);
+            let partner = members[group.mirror]
+                .iter()
+                .filter(|(_, other)| !mirror.indexed || *other == *index)
+                .map(|(j, _)| units[*j].rect.center2())
+                .min_by_key(|q| (q.x - want.x).abs() + (q.y - want.y).abs());
+            let name = match index {
+                Some(k) => format!("pair {}{k}/{}{k}", group.token, mirror.token),
+                None => format!("pair {} at ({:.3}, {:.3}) um", group.token, p.x as f64 / 2000.0, p.y as f64 / 2000.0),
+            };
+            let Some(q) = partner else {
+                report.failures.push(format!("{name} has no partner in group {}", mirror.token));
+                continue;
+            };
+            let offset = (((p.x + q.x - 2 * c2.x) as f64).hypot((p.y + q.y - 2 * c2.y) as f64)) / 4.0;
+            report.pairs += 1;
+            if offset > report.worst_pair.0 || report.worst_pair.1.is_empty() {
+                report.worst_pair = (offset, name.clone());
+            }
+            consider(&mut report, offset, name);
+        }
+    }
+    report
+}
+
+/// Reads the GDS, traces its nets and judges the array.
+pub fn check_gds(path: &std::path::Path, spec: &ArraySpec) -> Result<ArrayReport, String> {
+    let flat = crate::gds::read_flat(path)?;
+    let mut nets = Nets::trace(&flat).map_err(|e| format!("{}: {e}", path.display()))?;
+    let units = nets.units();
+    if units.is_empty() {
+        return Err(format!("{}: no MiM units (capm) in cell {}", path.display(), flat.top));
+    }
+    Ok(check_units(&units, spec))
+}

@@ -1,0 +1,67 @@
+//! TUMBL: matched unit-cell arrays for SKY130, from one description to
+//! netlist, GDS and LEF.
+
+pub mod check;
+pub mod desc;
+pub mod gds;
+pub mod geom;
+pub mod layout;
+pub mod lef;
+pub mod netlist;
+pub mod prim;
+pub mod tech;
+pub mod tile;
+
+use std::path::{Path, PathBuf};
+
+/// The three views of one cell, in memory until every one of them is made.
+pub struct Views {
+    pub cell: String,
+    pub spice: String,
+    pub gds: Vec<u8>,
+    pub lef: String,
+}
+
+pub fn generate(description: &Path) -> Result<Views, String> {
+    let source = description.display().to_string();
+    let parsed = desc::load(description)?;
+    let built = prim::build(&parsed).map_err(|e| format!("{source}: {e}"))?;
+    let by = format!("tumbl build {source}");
+    let ground: Vec<&str> = built.ground.iter().map(|s| s.as_str()).collect();
+    Ok(Views {
+        cell: parsed.cell().to_string(),
+        spice: built.circuit.to_spice(&by),
+        gds: gds::to_bytes(&built.library)?,
+        lef: lef::to_string(&built.library, &built.outline, &ground, &by)?,
+    })
+}
+
+/// Writes the views under `out`, each through a temporary name, so that a
+/// failure leaves no partial view behind.
+pub fn write_views(views: &Views, out: &Path) -> Result<Vec<PathBuf>, String> {
+    let targets = [
+        (out.join("netlist").join(format!("{}.spice", views.cell)), views.spice.as_bytes()),
+        (out.join("gds").join(format!("{}.gds", views.cell)), views.gds.as_slice()),
+        (out.join("lef").join(format!("{}.lef", views.cell)), views.lef.as_bytes()),
+    ];
+    let mut staged = Vec::new();
+    for (path, bytes) in &targets {
+        let parent = path.parent().expect("views live in folders");
+        let temporary = path.with_extension("partial");
+        let result = std::fs::create_dir_all(parent).and_then(|_| std::fs::write(&temporary, bytes));
+        if let Err(e) = result {
+            for t in &staged {
+                std::fs::remove_file(t).ok();
+            }
+            std::fs::remove_file(&temporary).ok();
+            return Err(format!("{}: {e}", path.display()));
+        }
+        staged.push(temporary);
+    }
+    let mut written = Vec::new();
+    for ((path, _), temporary) in targets.iter().zip(&staged) {
+        std::fs::rename(temporary, path).map_err(|e| format!("{}: {e}", path.display()))?;
+        written.push(path.clone());
+    }
+    Ok(written)
+}

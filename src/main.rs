@@ -1,0 +1,58 @@
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use tumbl::{check, desc};
+
+const USAGE: &str = "usage:
+  tumbl build DESCRIPTION.toml [--out DIR]   write DIR/netlist, DIR/gds and DIR/lef views (DIR defaults to build)
+  tumbl check DESCRIPTION.toml LAYOUT.gds    centroid and dummy-ring checks of a written array";
+
+fn build(args: &[String]) -> Result<(), String> {
+    let mut out = PathBuf::from("build");
+    let mut description = None;
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--out" => out = PathBuf::from(rest.next().ok_or("--out needs a folder")?),
+            a if a.starts_with('-') => return Err(format!("unknown option {a}")),
+            a if description.is_none() => description = Some(PathBuf::from(a)),
+            a => return Err(format!("one description at a time, {a} is one too many")),
+        }
+    }
+    let description = description.ok_or("build needs a description")?;
+    let views = tumbl::generate(&description)?;
+    for path in tumbl::write_views(&views, &out)? {
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+/// Exit 1 for a failed check, 2 for one that could not run.
+fn check(args: &[String]) -> Result<bool, String> {
+    let [description, layout] = args else {
+        return Err("check needs a description and a GDS file".into());
+    };
+    let parsed = desc::load(description.as_ref())?;
+    let desc::Description::MimArray(array) = &parsed;
+    let spec = check::ArraySpec::from_description(array).map_err(|e| format!("{description}: {e}"))?;
+    let report = check::check_gds(layout.as_ref(), &spec)?;
+    print!("{}", report.text());
+    Ok(report.passed())
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let result = match args.first().map(|s| s.as_str()) {
+        Some("build") => build(&args[1..]).map(|_| true),
+        Some("check") => check(&args[1..]),
+        _ => Err(USAGE.to_string()),
+    };
+    match result {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::from(1),
+        Err(e) => {
+            eprintln!("tumbl: {e}");
+            ExitCode::from(2)
+        }
+    }
+}
