@@ -176,14 +176,13 @@ Findings
        would have run it twice.
      - minor
      - ``.ci/run`` calls ``make test`` alone, which runs the sign-off once.
-     - The CI job, since ``.ci/run`` makes no other call to ``make``. Built
-       in this change.
+     - The CI job, since ``.ci/run`` makes no other call to ``make``. Built.
 
 Second review
 -------------
 
-A second review of the plan was made by one person, from reading alone.
-Nothing was simulated for it.
+A second review of the plan was filed as an issue. Its cases were found by
+reading the plan and the specification, and nothing was simulated for them.
 
 Case 1 concerns the trim. The plan takes every row at the code that the trim
 search picks for that corner, temperature and sample (the plan, section

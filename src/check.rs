@@ -254,7 +254,7 @@ impl ArrayReport {
                 g.dy
             );
         }
-        out += &format!("pairs: {}, worst {} at {:.1} nm\n", self.pairs, self.worst_pair.1, self.worst_pair.0);
+        out += &format!("mirror partners: {} units, worst {} at {:.1} nm\n", self.pairs, self.worst_pair.1, self.worst_pair.0);
         out += &format!("ring: {} positions\n", self.ring);
         out += &format!("worst centroid offset {:.1} nm ({}), limit {CENTROID_LIMIT_NM} nm\n", self.worst.0, self.worst.1);
         for f in &self.failures {
@@ -263,6 +263,20 @@ impl ArrayReport {
         out += if self.passed() { "PASS\n" } else { "FAIL\n" };
         out
     }
+}
+
+/// Starts of the clusters of `values` whose members lie within `reach` of the previous one.
+fn lines(mut values: Vec<i64>, reach: i64) -> Vec<i64> {
+    values.sort();
+    let mut starts: Vec<i64> = Vec::new();
+    let mut last = None;
+    for v in values {
+        if last.is_none_or(|l| v - l > reach) {
+            starts.push(v);
+        }
+        last = Some(v);
+    }
+    starts
 }
 
 fn classify(unit: &UnitNets, spec: &ArraySpec) -> Option<(usize, Option<usize>)> {
@@ -299,21 +313,17 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
     let c2 = bbox.center2();
     report.center = (c2.x as f64 / 2.0, c2.y as f64 / 2.0);
 
-    // grid positions and the ring
-    let mut xs: Vec<i64> = units.iter().map(|u| u.rect.center2().x).collect();
-    let mut ys: Vec<i64> = units.iter().map(|u| u.rect.center2().y).collect();
-    xs.sort();
-    xs.dedup();
-    ys.sort();
-    ys.dedup();
+    // grid positions and the ring; centres closer than half a unit share a column or row
+    let reach = units.iter().map(|u| u.rect.width().min(u.rect.height())).min().expect("units exist");
+    let xs = lines(units.iter().map(|u| u.rect.center2().x).collect(), reach);
+    let ys = lines(units.iter().map(|u| u.rect.center2().y).collect(), reach);
     report.cols = xs.len();
     report.rows = ys.len();
+    let line_of = |starts: &[i64], v: i64| starts.iter().rposition(|s| *s <= v).expect("every centre has its line");
     let mut at: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
     for (i, u) in units.iter().enumerate() {
         let p = u.rect.center2();
-        let col = xs.binary_search(&p.x).expect("listed");
-        let row = ys.binary_search(&p.y).expect("listed");
-        at.entry((col, row)).or_default().push(i);
+        at.entry((line_of(&xs, p.x), line_of(&ys, p.y))).or_default().push(i);
     }
     if report.cols < 3 || report.rows < 3 {
         report.failures.push(format!("{} x {} positions leave no room for a dummy ring", report.cols, report.rows));

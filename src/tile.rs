@@ -64,7 +64,7 @@ pub fn grid(pattern: &[String], groups: &[Group]) -> Result<Grid, String> {
 /// Checks the pattern against what the router can draw: one top net per side
 /// and row, one shared bottom net per row, and each index of a group once.
 pub fn check_routable(grid: &Grid, groups: &[Group]) -> Result<(), String> {
-    for row in 1..grid.rows - 1 {
+    for row in (1..grid.rows - 1).rev() {
         let mut present: Vec<usize> = grid.slots[row].iter().flatten().map(|s| s.group).collect();
         present.sort();
         present.dedup();

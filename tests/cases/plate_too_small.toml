@@ -1,0 +1,44 @@
+cell = "small_array"
+primitive = "mim_array"
+
+pattern = [
+  "P0 HN HN P1",
+  "N1 HP HP N0",
+]
+
+[unit]
+plate_um = 0.5
+pitch_um = 13.0
+
+[dummy]
+net = "VSS"
+
+[[group]]
+token = "P"
+indexed = true
+top = "TP"
+bottom = "BP"
+side = "left"
+mirror = "N"
+
+[[group]]
+token = "N"
+indexed = true
+top = "TN"
+bottom = "BN"
+side = "right"
+mirror = "P"
+
+[[group]]
+token = "HP"
+top = "VGP"
+bottom = "OUTP"
+side = "left"
+mirror = "HN"
+
+[[group]]
+token = "HN"
+top = "VGN"
+bottom = "OUTN"
+side = "right"
+mirror = "HP"

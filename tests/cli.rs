@@ -1,0 +1,152 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("tumbl-cli-{}-{name}", std::process::id()));
+    std::fs::remove_dir_all(&dir).ok();
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn files_under(dir: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(dir).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            found.extend(files_under(&path));
+        } else {
+            found.push(path);
+        }
+    }
+    found
+}
+
+struct Run {
+    code: Option<i32>,
+    stderr: String,
+    written: Vec<PathBuf>,
+}
+
+fn build(case: &str) -> Run {
+    let out = scratch(case.trim_end_matches(".toml"));
+    let description = format!("tests/cases/{case}");
+    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
+        .args(["build", &description, "--out"])
+        .arg(&out)
+        .output()
+        .unwrap();
+    let written = files_under(&out);
+    std::fs::remove_dir_all(&out).ok();
+    Run { code: result.status.code(), stderr: String::from_utf8_lossy(&result.stderr).into_owned(), written }
+}
+
+fn refused(case: &str, key: &str) {
+    let run = build(case);
+    assert_eq!(run.code, Some(2), "{case}: {}", run.stderr);
+    assert!(run.stderr.contains(&format!("tests/cases/{case}")), "{case} names no file: {}", run.stderr);
+    assert!(run.stderr.contains(key), "{case} names no key {key}: {}", run.stderr);
+    assert!(run.written.is_empty(), "{case} left views behind: {:?}", run.written);
+}
+
+#[test]
+fn good_description_writes_three_views() {
+    let run = build("small_array.toml");
+    assert_eq!(run.code, Some(0), "{}", run.stderr);
+    let names: Vec<String> = run.written.iter().map(|p| p.file_name().unwrap().to_string_lossy().into_owned()).collect();
+    assert_eq!(names.len(), 3);
+    for want in ["small_array.spice", "small_array.gds", "small_array.lef"] {
+        assert!(names.contains(&want.to_string()), "{names:?}");
+    }
+}
+
+#[test]
+fn missing_description() {
+    refused("no_such_cell.toml", "cannot read");
+}
+
+#[test]
+fn garbled_description() {
+    refused("garbled.toml", "line 19");
+}
+
+#[test]
+fn unknown_primitive() {
+    refused("unknown_primitive.toml", "primitive: unknown primitive 'spiral_inductor'");
+}
+
+#[test]
+fn unknown_key() {
+    refused("unknown_key.toml", "colour");
+}
+
+#[test]
+fn missing_key() {
+    refused("missing_key.toml", "pitch_um");
+}
+
+#[test]
+fn plate_under_capm_minimum() {
+    refused("plate_too_small.toml", "unit.plate_um");
+}
+
+#[test]
+fn plate_off_grid() {
+    refused("plate_off_grid.toml", "unit.plate_um");
+}
+
+#[test]
+fn pitch_too_tight() {
+    refused("pitch_too_small.toml", "unit.pitch_um");
+}
+
+#[test]
+fn token_of_no_group() {
+    refused("unknown_token.toml", "pattern: row 2, column 3");
+}
+
+#[test]
+fn two_top_nets_bound_for_one_side() {
+    refused("two_tops_one_side.toml", "pattern: row 1");
+}
+
+#[test]
+fn unwritable_output_leaves_nothing() {
+    let dir = scratch("blocked");
+    let blocker = dir.join("out");
+    std::fs::write(&blocker, "a file where the build folder should be").unwrap();
+    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
+        .args(["build", "tests/cases/small_array.toml", "--out"])
+        .arg(&blocker)
+        .output()
+        .unwrap();
+    assert_eq!(result.status.code(), Some(2));
+    assert_eq!(files_under(&dir), vec![blocker]);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn check_refuses_missing_layout() {
+    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
+        .args(["check", "tests/cases/small_array.toml", "tests/cases/no_such_layout.gds"])
+        .output()
+        .unwrap();
+    assert_eq!(result.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&result.stderr).contains("no_such_layout.gds"));
+}
+
+#[test]
+fn dac_array_passes_its_own_check() {
+    let out = scratch("roundtrip");
+    let tumbl = env!("CARGO_BIN_EXE_tumbl");
+    let built = Command::new(tumbl).args(["build", "cells/dac_caparray.toml", "--out"]).arg(&out).output().unwrap();
+    assert!(built.status.success());
+    let checked = Command::new(tumbl)
+        .args(["check", "cells/dac_caparray.toml"])
+        .arg(out.join("gds/dac_caparray.gds"))
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&checked.stdout);
+    assert_eq!(checked.status.code(), Some(0), "{text}");
+    assert!(text.ends_with("PASS\n"));
+    std::fs::remove_dir_all(&out).ok();
+}

@@ -1,0 +1,43 @@
+# TUMBL
+
+TUMBL compiles matched SKY130 layout from tiled unit cells. One TOML description of a cell gives its SPICE netlist, its GDS and its LEF abstract, through the Rust compiler `tumbl`. The compiler is proved on the analog half of a 15-level third-order delta-sigma audio DAC: a fully differential DCT-SRC stage (`dac_stage`) at 2.8224 MHz with 14 MiM units per side driven by DWA, a folded-cascode OTA with switched-capacitor CMFB and a 4-bit bias trim.
+
+The MiM unit array `dac_caparray` is built and signed off for DRC, LVS, PEX and LEF. The OTA, the switches and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason.
+
+## Set-up
+
+    make        # builds the compiler and every cell's views, then runs the sign-off
+    make test   # cargo tests, the geometry checks and one full sign-off run (what CI runs)
+
+Other targets:
+
+| target | does |
+|---|---|
+| `make views` | writes `build/netlist`, `build/gds` and `build/lef` for every description in `cells/` |
+| `make update-views` | copies the built netlists and LEF into `netlist/` and `lef/`, which are committed |
+| `make check-geometry` | centroid and dummy-ring checks of each written array GDS |
+| `make bench-compile` | median of 5 whole-process runs of `tumbl build cells/dac_caparray.toml` |
+| `make lock` | copies the locked specification from the shared folder |
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` (the machine's sign-off command) | DRC, LVS, PEX, LEF, specification rows, rebuilt views and planted faults, configured in `signoff/dac.toml` |
+| Rust (cargo), with gds21 and lef21 from crates.io | the compiler `tumbl` |
+| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| the sky130A PDK under `$PDK_ROOT` | devices, rules and models |
+| Python 3 | measurement scripts |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in the pending list.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `src/` | the compiler |
+| `cells/` | descriptions, one cell per file |
+| `netlist/`, `lef/` | generated views, committed and compared with fresh ones by the sign-off |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/cases/`, `tests/faults/` | test inputs written here, planted fault patches |
+| `doc/` | cell notes and the design review table |
