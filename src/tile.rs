@@ -61,32 +61,24 @@ pub fn grid(pattern: &[String], groups: &[Group]) -> Result<Grid, String> {
     Ok(Grid { cols: width + 2, rows: rows.len() + 2, slots })
 }
 
-/// Checks the pattern against what the router can draw: one top net per side
-/// and row, one shared bottom net per row, and each index of a group once.
+/// Checks the pattern against what the router can draw: in each row one
+/// indexed group on the upper strap and one shared group on the lower strap
+/// and the gap track, and each index of a group once.
 pub fn check_routable(grid: &Grid, groups: &[Group]) -> Result<(), String> {
     for row in (1..grid.rows - 1).rev() {
         let mut present: Vec<usize> = grid.slots[row].iter().flatten().map(|s| s.group).collect();
         present.sort();
         present.dedup();
-        for side in [Side::Left, Side::Right] {
-            let on_side: Vec<&str> =
-                present.iter().filter(|g| groups[**g].side == side).map(|g| groups[*g].top.as_str()).collect();
-            if on_side.len() > 1 {
+        for (indexed, kind) in [(true, "indexed"), (false, "shared")] {
+            let tokens: Vec<&str> =
+                present.iter().filter(|g| groups[**g].indexed == indexed).map(|g| groups[*g].token.as_str()).collect();
+            if tokens.len() > 1 {
                 return Err(format!(
-                    "pattern: row {} holds top nets {} bound for the same side",
+                    "pattern: row {} holds {kind} groups {}, the router takes one of each a row",
                     grid.rows - 1 - row,
-                    on_side.join(" and ")
+                    tokens.join(" and ")
                 ));
             }
-        }
-        let shared: Vec<&str> =
-            present.iter().filter(|g| !groups[**g].indexed).map(|g| groups[*g].bottom.as_str()).collect();
-        if shared.len() > 1 {
-            return Err(format!(
-                "pattern: row {} holds shared bottom nets {}, the router takes one a row",
-                grid.rows - 1 - row,
-                shared.join(" and ")
-            ));
         }
     }
     for (g, group) in groups.iter().enumerate().filter(|(_, g)| g.indexed) {
@@ -266,7 +258,8 @@ fn draw_row(top: &mut Cell, grid: &Grid, groups: &[Group], geo: &ArrayGeometry, 
         top.add(Layer::Met2, Rect::new(x0, track_y - half_track, x1, track_y + half_track));
     }
 
-    // top plates join on met5 straps that end on their met4 spines
+    // top plates join on met5 straps that end on their met4 spines, the
+    // indexed group's above the shared group's
     let mut present: Vec<usize> = slots.iter().map(|(_, s)| s.group).collect();
     present.sort();
     present.dedup();
@@ -275,10 +268,7 @@ fn draw_row(top: &mut Cell, grid: &Grid, groups: &[Group], geo: &ArrayGeometry, 
     let inner_right = geo.x(geo.cols - 2) + geo.plate / 2;
     for g in present {
         let group = &groups[g];
-        let strap_y = match group.side {
-            Side::Left => y + geo.strap_offset(),
-            Side::Right => y - geo.strap_offset(),
-        };
+        let strap_y = if group.indexed { y + geo.strap_offset() } else { y - geo.strap_offset() };
         let spine = spine_of(geo, group.side, &group.top);
         let (x0, x1) = match group.side {
             Side::Left => (spine.x0, inner_right),

@@ -105,8 +105,8 @@ fn token_of_no_group() {
 }
 
 #[test]
-fn two_top_nets_bound_for_one_side() {
-    refused("two_tops_one_side.toml", "pattern: row 1");
+fn two_indexed_groups_in_one_row() {
+    refused("two_indexed_groups.toml", "pattern: row 1 holds indexed groups P and N");
 }
 
 #[test]

@@ -2,8 +2,8 @@ cell = "small_array"
 primitive = "mim_array"
 
 pattern = [
-  "P0 HN HN P1",
-  "N1 HP HP N0",
+  "P0 HP HP P1",
+  "N1 HN HN N0",
 ]
 
 [unit]

@@ -2,8 +2,8 @@ cell = "small_array"
 primitive = "mim_array"
 
 pattern = [
-  "P0 HP HP P1",
-  "N1 HN HN N0",
+  "P0 HP N0 P1",
+  "N1 HN HN HN",
 ]
 
 [unit]
