@@ -226,6 +226,9 @@ pub struct ArrayReport {
     pub groups: Vec<GroupResult>,
     pub pairs: usize,
     pub worst_pair: (f64, String),
+    /// Closest distance in um between units of consecutive index, the last
+    /// index followed by the first, for each indexed group.
+    pub spread: Vec<(String, f64)>,
     pub ring: usize,
     pub worst: (f64, String),
     pub failures: Vec<String>,
@@ -253,6 +256,9 @@ impl ArrayReport {
                 g.dx,
                 g.dy
             );
+        }
+        for (token, closest) in &self.spread {
+            out += &format!("group {token}: consecutive indices at least {closest:.1} um apart\n");
         }
         out += &format!("mirror partners: {} units, worst {} at {:.1} nm\n", self.pairs, self.worst_pair.1, self.worst_pair.0);
         out += &format!("ring: {} positions\n", self.ring);
@@ -393,10 +399,19 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
         consider(&mut report, result.offset(), format!("group {}", group.token));
         report.groups.push(result);
         if group.indexed {
-            let mut indices: Vec<usize> = list.iter().filter_map(|(_, i)| *i).collect();
-            indices.sort();
-            if indices.iter().enumerate().any(|(k, v)| k != *v) {
+            let mut indexed: Vec<(usize, Point)> =
+                list.iter().filter_map(|(i, k)| k.map(|k| (k, units[*i].rect.center2()))).collect();
+            indexed.sort_by_key(|(k, _)| *k);
+            if indexed.iter().enumerate().any(|(k, (v, _))| k != *v) {
                 report.failures.push(format!("group {} is not numbered 0 to {} once each", group.token, list.len() - 1));
+            } else if indexed.len() > 1 {
+                let closest = (0..indexed.len())
+                    .map(|k| {
+                        let (a, b) = (indexed[k].1, indexed[(k + 1) % indexed.len()].1);
+                        ((a.x - b.x) as f64).hypot((a.y - b.y) as f64) / 2000.0
+                    })
+                    .fold(f64::INFINITY, f64::min);
+                report.spread.push((group.token.clone(), closest));
             }
         }
     }
@@ -440,4 +455,48 @@ pub fn check_gds(path: &std::path::Path, spec: &ArraySpec) -> Result<ArrayReport
         return Err(format!("{}: no MiM units (capm) in cell {}", path.display(), flat.top));
     }
     Ok(check_units(&units, spec))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn unit(x: i64, y: i64, top: &str, bottom: &str) -> UnitNets {
+        UnitNets { rect: Rect::centered(x, y, 1000, 1000), top: Some(top.into()), bottom: Some(bottom.into()) }
+    }
+
+    #[test]
+    fn spread_takes_the_wrap_from_last_to_first_index() {
+        let spec = ArraySpec {
+            groups: vec![
+                GroupSpec { token: "P".into(), top: "TP".into(), bottom: "BP".into(), indexed: true, mirror: 1 },
+                GroupSpec { token: "N".into(), top: "TN".into(), bottom: "BN".into(), indexed: true, mirror: 0 },
+            ],
+            dummy: "VSS".into(),
+        };
+        // on a row at 3 um pitch: P0 to P1 is 9 um, P1 to P2 is 6 um, and only
+        // the wrap from P2 back to P0 is as close as 3 um
+        let place = |units: &mut Vec<UnitNets>, order: [(i64, &str); 3]| {
+            units.clear();
+            for col in 0..6 {
+                for row in 0..3 {
+                    let (x, y) = (col * 3000, row * 3000);
+                    let active = order.iter().find(|(c, _)| row == 1 && *c == col);
+                    units.push(match active {
+                        Some((_, bottom)) => unit(x, y, "TP", bottom),
+                        None => unit(x, y, "VSS", "VSS"),
+                    });
+                }
+            }
+        };
+        let mut units = Vec::new();
+        place(&mut units, [(1, "BP0"), (4, "BP1"), (2, "BP2")]);
+        let report = check_units(&units, &spec);
+        assert_eq!(report.spread, vec![("P".to_string(), 3.0)]);
+
+        // the same places in the other order: P0 to P1 is now the 3 um step
+        place(&mut units, [(1, "BP0"), (2, "BP1"), (4, "BP2")]);
+        let report = check_units(&units, &spec);
+        assert_eq!(report.spread, vec![("P".to_string(), 3.0)]);
+    }
 }

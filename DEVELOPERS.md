@@ -1,0 +1,21 @@
+# Developers
+
+## Cells
+
+A cell is one description in `cells/NAME.toml` that names its primitive. `tumbl build` reads it, builds the cell library, the circuit and the abstract in memory, and writes the three views only when all of them are made. A description with a missing or unknown key, an unknown primitive, a size off the 5 nm grid or under a rule, or a pattern that the router cannot draw stops with the file and the key in the message, and writes nothing.
+
+The netlist comes from the instances and nets of the description, and the GDS from the tiler's geometry, so LVS compares two separate paths. After a change that moves a view, run `make update-views` and commit `netlist/` and `lef/` with it. The sign-off's rebuilt check fails on a committed view that differs from a fresh one.
+
+## Checks of our own
+
+The geometry checks (`tumbl check`, run by `make check-geometry`) read the written GDS and never the compiler's memory. They are product code with tests in `tests/check.rs`: a case just past each limit and one just inside it, the worst case found in either order, missing, empty and garbled input, and one case worked out by hand. A check that cannot run exits with 2, a check that fails with 1.
+
+## Sign-off
+
+`signoff run signoff/dac.toml` is the project's sign-off, and only its last line SIGNOFF PASS signs off. `signoff/dac.limits.toml` and the pending list are copies of the locked specification (`make lock`). The limits are never edited. The pending list holds every row, cell, check and fault not built or not met yet, each with its reason, and rows are dropped only when nothing fails under them.
+
+A planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. It is applied to a copy of the project by the faults check and named in a `[[fault]]` entry of `signoff/dac.toml` together with the check that must catch it. When the patched file changes, the patch is made again against the new file.
+
+## Tests
+
+`make test` runs the cargo tests, the geometry checks and one full sign-off run; `.ci/run` calls it and nothing else. Test inputs written here live in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`.
