@@ -107,6 +107,36 @@ impl Rect {
     }
 }
 
+/// What is left of `outer` once `holes` are cut out, as rectangles that
+/// neither overlap one another nor any hole.
+pub fn subtract(outer: &Rect, holes: &[Rect]) -> Vec<Rect> {
+    let holes: Vec<Rect> = holes.iter().filter(|h| h.overlaps(outer)).copied().collect();
+    let mut xs: Vec<i64> = vec![outer.x0, outer.x1];
+    for h in &holes {
+        xs.extend([h.x0.clamp(outer.x0, outer.x1), h.x1.clamp(outer.x0, outer.x1)]);
+    }
+    xs.sort();
+    xs.dedup();
+    let mut out = Vec::new();
+    for slab in xs.windows(2) {
+        let (xa, xb) = (slab[0], slab[1]);
+        let mut cuts: Vec<(i64, i64)> =
+            holes.iter().filter(|h| h.x0 <= xa && h.x1 >= xb).map(|h| (h.y0.max(outer.y0), h.y1.min(outer.y1))).collect();
+        cuts.sort();
+        let mut y = outer.y0;
+        for (y0, y1) in cuts {
+            if y0 > y {
+                out.push(Rect::new(xa, y, xb, y0));
+            }
+            y = y.max(y1);
+        }
+        if y < outer.y1 {
+            out.push(Rect::new(xa, y, xb, outer.y1));
+        }
+    }
+    out
+}
+
 /// Orientation of a placed cell, in the GDS sense: mirror about x first, then rotate.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Orient {
@@ -220,6 +250,21 @@ mod tests {
         assert_eq!(um_to_nm(0.005), Some(5));
         assert_eq!(um_to_nm(0.003), None);
         assert_eq!(um_to_nm(f64::NAN), None);
+    }
+
+    #[test]
+    fn subtract_leaves_exactly_the_rest() {
+        let outer = Rect::new(0, 0, 100, 50);
+        let holes = [Rect::new(0, 10, 20, 20), Rect::new(10, 15, 30, 40), Rect::new(90, -5, 120, 60)];
+        let pieces = subtract(&outer, &holes);
+        let covered: i64 = pieces.iter().map(|p| p.area()).sum();
+        // the two left holes overlap on 10 x 5
+        assert_eq!(covered, 100 * 50 - (200 + 500 - 50) - 500);
+        for (i, p) in pieces.iter().enumerate() {
+            assert!(outer.contains(p));
+            assert!(holes.iter().all(|h| !h.overlaps(p)));
+            assert!(pieces[i + 1..].iter().all(|q| !q.overlaps(p)));
+        }
     }
 
     #[test]

@@ -5,7 +5,7 @@ use lef21::{
     LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use crate::geom::Rect;
+use crate::geom::{subtract, Rect};
 use crate::layout::Library;
 use crate::tech::Layer;
 
@@ -25,8 +25,8 @@ fn on_layer(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-/// The abstract of the top cell: its pins, and every routing layer it
-/// draws on blocked over the whole outline. `ground` names the pins of use GROUND.
+/// The abstract of the top cell: its pins, and every routing layer it draws
+/// on blocked elsewhere. `ground` names the pins of use GROUND.
 pub fn to_string(lib: &Library, outline: &Rect, ground: &[&str], generated_by: &str) -> Result<String, String> {
     let top = lib.top();
     let mut mac = LefMacro::new(top.name.clone());
@@ -54,10 +54,12 @@ pub fn to_string(lib: &Library, outline: &Rect, ground: &[&str], generated_by: &
         mac.pins.push(pin);
     }
 
+    // blockages cover each drawn layer but its pins, so a router can reach them
     let drawn = lib.flatten();
     for layer in Layer::ALL.into_iter().filter(|l| l.is_metal()) {
         if drawn.iter().any(|s| s.layer == layer) {
-            mac.obs.push(on_layer(layer, &[*outline]));
+            let pins: Vec<Rect> = top.pins.iter().filter(|p| p.layer == layer).map(|p| p.rect).collect();
+            mac.obs.push(on_layer(layer, &subtract(outline, &pins)));
         }
     }
 

@@ -8,7 +8,7 @@ The netlist comes from the instances and nets of the description, and the GDS fr
 
 ## Checks of our own
 
-The geometry checks (`tumbl check`, run by `make check-geometry`) read the written GDS and never the compiler's memory. They are product code with tests in `tests/check.rs`: a case just past each limit and one just inside it, the worst case found in either order, missing, empty and garbled input, and one case worked out by hand. A check that cannot run exits with 2, a check that fails with 1.
+The geometry checks (`tumbl check`, run by `make check-geometry`) read the written GDS and never the compiler's memory. They are product code with tests in `tests/check.rs`: a case just past each limit and one just inside it, the worst case found in either order, missing, empty and garbled input, and one case compared with a hand calculation. A check that cannot run exits with 2, a check that fails with 1.
 
 ## Sign-off
 
