@@ -3,7 +3,7 @@
 use crate::desc::{Group, Side};
 use crate::geom::Rect;
 use crate::layout::Cell;
-use crate::prim::{ArrayGeometry, BRIDGE_WIDTH, PIN_LENGTH, SPINE_MARGIN, STRAP_WIDTH, TRACK_WIDTH};
+use crate::prim::{ArrayGeometry, BRIDGE_WIDTH, PIN_LENGTH, STRAP_WIDTH, TRACK_WIDTH};
 use crate::tech::{Layer, VIA2_MET2_ENCLOSURE, VIA2_SIZE, VIA2_SPACE, VIA3_SIZE, VIA3_SPACE, VIA4_SIZE};
 
 /// One unit position of the pattern: a group and, for an indexed group, the unit's index.
@@ -121,7 +121,7 @@ pub fn draw_array(top: &mut Cell, grid: &Grid, groups: &[Group], dummy: &str, ge
         draw_row(top, grid, groups, geo, row);
     }
     for spine in geo.left.iter().chain(&geo.right) {
-        let rect = Rect::new(spine.x0, SPINE_MARGIN, spine.x1, geo.height - SPINE_MARGIN);
+        let rect = Rect::new(spine.x0, 0, spine.x1, geo.height);
         top.add_pin(&spine.net, spine.layer, rect);
     }
 }
@@ -183,8 +183,11 @@ fn draw_ring(top: &mut Cell, geo: &ArrayGeometry, dummy: &str) {
             via3_pair(top, x, (lower + upper) / 2, false);
         }
     }
-    let corner = Rect::centered(geo.x(0), geo.y(0), geo.plate, geo.plate);
-    top.add_pin(dummy, Layer::Met4, corner);
+    // the dummy net reaches the outline at two opposite corners
+    let stub = Rect::new(geo.x(0) - half_bridge, 0, geo.x(0) + half_bridge, geo.y(0));
+    top.add_pin(dummy, Layer::Met4, stub);
+    let opposite = Rect::new(geo.width - stub.x1, geo.height - stub.y1, geo.width - stub.x0, geo.height);
+    top.add_pin(dummy, Layer::Met4, opposite);
 }
 
 fn spine_of<'a>(geo: &'a ArrayGeometry, side: Side, net: &str) -> &'a crate::prim::Spine {
@@ -201,22 +204,9 @@ fn draw_row(top: &mut Cell, grid: &Grid, groups: &[Group], geo: &ArrayGeometry, 
     let slots: Vec<(usize, Slot)> =
         grid.slots[row].iter().enumerate().filter_map(|(col, s)| s.map(|s| (col, s))).collect();
 
-    // own bottom plates leave on met2 tracks above the via2
-    let indexed: Vec<(usize, Side)> = slots
-        .iter()
-        .filter(|(_, s)| s.index.is_some())
-        .map(|(col, s)| {
-            let x = geo.x(*col);
-            let side = if x < geo.center_x() {
-                Side::Left
-            } else if x > geo.center_x() {
-                Side::Right
-            } else {
-                groups[s.group].side
-            };
-            (*col, side)
-        })
-        .collect();
+    // own bottom plates leave on met2 tracks above the via2, toward their side's edge
+    let indexed: Vec<(usize, Side)> =
+        slots.iter().filter(|(_, s)| s.index.is_some()).map(|(col, s)| (*col, groups[s.group].side)).collect();
     for (col, side, track) in assign_tracks(&indexed) {
         let slot = grid.slots[row][col].expect("indexed units are placed");
         let net = format!("{}{}", groups[slot.group].bottom, slot.index.expect("indexed"));
