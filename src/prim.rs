@@ -55,6 +55,7 @@ pub const TRACK_WIDTH: i64 = 200;
 pub const TRACK_PITCH: i64 = 500;
 pub const STRAP_WIDTH: i64 = 2000;
 pub const BRIDGE_WIDTH: i64 = 2000;
+pub const SHIELD_WIDTH: i64 = 1000;
 pub const VIA3_PITCH: i64 = 500;
 
 impl ArrayGeometry {

@@ -3,8 +3,8 @@
 use crate::desc::{Group, Side};
 use crate::geom::Rect;
 use crate::layout::Cell;
-use crate::prim::{ArrayGeometry, BRIDGE_WIDTH, PIN_LENGTH, STRAP_WIDTH, TRACK_WIDTH};
-use crate::tech::{Layer, VIA2_MET2_ENCLOSURE, VIA2_SIZE, VIA2_SPACE, VIA3_SIZE, VIA3_SPACE, VIA4_SIZE};
+use crate::prim::{ArrayGeometry, BRIDGE_WIDTH, PIN_LENGTH, SHIELD_WIDTH, STRAP_WIDTH, TRACK_WIDTH};
+use crate::tech::{Layer, MET5_WIDTH, VIA2_MET2_ENCLOSURE, VIA2_SIZE, VIA2_SPACE, VIA3_SIZE, VIA3_SPACE, VIA4_SIZE};
 
 /// One unit position of the pattern: a group and, for an indexed group, the unit's index.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -120,6 +120,7 @@ pub fn draw_array(top: &mut Cell, grid: &Grid, groups: &[Group], dummy: &str, ge
     for row in 1..geo.rows - 1 {
         draw_row(top, grid, groups, geo, row);
     }
+    draw_side_shields(top, grid, groups, geo);
     for spine in geo.left.iter().chain(&geo.right) {
         let rect = Rect::new(spine.x0, 0, spine.x1, geo.height);
         top.add_pin(&spine.net, spine.layer, rect);
@@ -188,6 +189,33 @@ fn draw_ring(top: &mut Cell, geo: &ArrayGeometry, dummy: &str) {
     top.add_pin(dummy, Layer::Met4, stub);
     let opposite = Rect::new(geo.width - stub.x1, geo.height - stub.y1, geo.width - stub.x0, geo.height);
     top.add_pin(dummy, Layer::Met4, opposite);
+}
+
+/// Strips of met4 and met5 on the dummy net in the gap between two rows of
+/// different sides keep the top plates and straps of one side from facing the
+/// other's. They end on the ring's bridges, the met5 strip through via4.
+fn draw_side_shields(top: &mut Cell, grid: &Grid, groups: &[Group], geo: &ArrayGeometry) {
+    let sides = |row: usize| -> Vec<Side> {
+        let mut found: Vec<Side> = grid.slots[row].iter().flatten().map(|s| groups[s.group].side).collect();
+        found.sort_by_key(|s| *s == Side::Right);
+        found.dedup();
+        found
+    };
+    let half = SHIELD_WIDTH / 2;
+    for row in 1..geo.rows - 2 {
+        let (below, above) = (sides(row), sides(row + 1));
+        if below.len() == 1 && below == above {
+            continue;
+        }
+        let y = (geo.y(row) + geo.y(row + 1)) / 2;
+        let (left, right) = (geo.x(0), geo.x(geo.cols - 1));
+        top.add(Layer::Met4, Rect::new(left, y - half, right, y + half));
+        top.add(Layer::Met5, Rect::new(left - BRIDGE_WIDTH / 2, y - MET5_WIDTH / 2, right + BRIDGE_WIDTH / 2, y + MET5_WIDTH / 2));
+        for x in [left, right] {
+            let cut = VIA4_SIZE / 2;
+            top.add(Layer::Via4, Rect::new(x - cut, y - cut, x + cut, y + cut));
+        }
+    }
 }
 
 fn spine_of<'a>(geo: &'a ArrayGeometry, side: Side, net: &str) -> &'a crate::prim::Spine {
