@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan for ``dac_stage`` (TUMBL architecture) was examined once, before any
-cell was designed, by three reviewers who had only the requirements and the
-plan. One took ordinary operation, one took limits, errors and mode changes,
-and one took the budgets. Every finding rests on a concrete case worked with
-the kit's models and hand calculations, and the plan was corrected for each
-finding without easing any requirement.
+The design review of the plan (Design review of the architecture) reports
+that the plan for ``dac_stage`` was examined once, before any cell was
+designed, by three reviewers who had only the requirements and the plan: one
+on ordinary operation, one on limits, errors and mode changes, and one on the
+budgets. It gives each finding with a concrete case worked with the kit's
+models and hand calculations, and states that the plan was corrected for each
+without easing any requirement. The table below carries those findings into
+the project.
 
 Of the parts named below, only the MiM unit array ``dac_caparray`` is built.
 It has its own geometry checks for centroid coincidence and the dummy ring
@@ -191,11 +193,91 @@ once. A die trimmed at 27 C to a UGF of 34 MHz would have about 26 MHz at
 125 C, below the 30 MHz limit of ``ota_ugf``. Every row still passes, because
 the testbench searches again at 125 C and picks a higher code.
 
-The case is not built yet. The OTA and the trim search will follow one of two
-rules when they are built. Either one TRIM code serves all corners and
-temperatures, is stated in the datasheet and every binding row is taken at
-it, or the OTA gets an on-chip bias that tracks gm. Until then the case
+The rule is decided: one TRIM code serves every corner, temperature and
+sample. It is the lowest code with which every binding row holds everywhere,
+it is stated in the datasheet, and every binding row is taken at it. The
+per-corner trim search stays as the characterisation that finds this code and
+shows its margin. If no code holds everywhere, the OTA bias is made to track
+gm instead of the code moving with temperature. The rule goes into the OTA's
+description and the trim search when they are built, and until then the case
 stands in the pending list as ``miss:trim_code_per_corner``.
+
+Review of dac_caparray
+----------------------
+
+The first built cell, the MiM array with its compiler, checks, sign-off
+configuration and documents, went through one fresh review that had only the
+two issue texts, the specification and the change. The review built the
+views, ran the cargo tests, the geometry check, DRC, LVS and LEF and the
+capacitance testbench, and probed the geometry check with three altered
+layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Identifier
+     - Finding
+     - Severity
+     - State
+   * - A1
+     - Seven of the 35 LEF pins could not be reached: the spines stopped 1 um
+       short of the outline, the VSS pin lay inside the ring and met5 was
+       blocked everywhere. lef21 also wrote ``MACRO name ;``, which LEF
+       readers refuse.
+     - must fix
+     - Fixed. Spines run edge to edge, VSS reaches two corners, blockages
+       leave every pin open and the MACRO line is mended. The cargo test
+       ``every_pin_reaches_the_outline_unblocked`` reads the LEF back.
+   * - A2
+     - The two sides coupled through the straps and plates of neighbouring
+       rows (TN to VGP 16.1 fF, TP to VGN 12.1 fF, VGP to VGN 12.2 fF), and
+       DAC units right of centre left on the other side's edge.
+     - should fix
+     - Fixed. Each side's bottom plates leave on its own edge, and met4 and
+       met5 shields on VSS run between rows of different sides. The row
+       ``side_cross_coupling`` reads 3e-8 fF. The N rows are still shifted
+       copies of the P rows rather than rotated ones.
+   * - A3
+     - The testbench drove both sides together, so the other side's coupling
+       entered each figure, and the spread over the 14 units was not shown.
+     - should fix
+     - Fixed. One side is driven at a time, and the row ``unit_spread``
+       gives the systematic spread (0.046 % at tt).
+   * - A4
+     - The geometry check passed two DWA indices that trade places, an
+       undersized dummy and a dummy inside the array.
+     - should fix
+     - Fixed. Every inner position is compared with the pattern and every
+       plate with the described size, each with a test. The DWA spread is
+       printed without a limit, because no requirement gives one.
+   * - A5
+     - The tests did not cover the pair limit alone, the worst pair in both
+       orders, exit code 1, an empty ring position or a dummy with one plate
+       off VSS.
+     - should fix
+     - Fixed, each with a test.
+   * - A6
+     - The trim rule of the second review's case 1 was left open.
+     - should fix
+     - Decided, as the second review section states.
+   * - A7
+     - Reasons of locked pending rows were reworded.
+     - note
+     - Every kept row now begins with its locked reason.
+   * - A8
+     - The documents stated the capacitor model without naming it, the built
+       array area was missing and the README called the compiler proved.
+     - note
+     - Fixed.
+   * - A9
+     - A failed rename could leave one view replaced and others behind.
+     - note
+     - Fixed. Views already placed are taken back, with a test.
+   * - A10
+     - Module comments at the top of source files.
+     - note
+     - Kept as one-line labels.
 
 Checked without a failing case
 ------------------------------
@@ -206,4 +288,6 @@ about 310 uA at mid-code and 390 uA at code 15, and for the settling of a
 code 0 to 14 transfer in a macromodel (within 0.001 % of full scale by 170 ns
 at four corners). The phase margin of 83 to 84 degrees with R_s in the unit
 branches, the array area of 0.022 mm2 and the transient cost of 2.3 s per
-clock cycle for a 3,600-node deck also gave none.
+clock cycle for a 3,600-node deck also gave none. The built array measures
+0.0251 mm2 with its side channels (figure ``dac_caparray.area_um2`` of
+``signoff run signoff/dac.toml``).

@@ -170,6 +170,11 @@ pub struct UnitNets {
 pub struct ArraySpec {
     pub groups: Vec<GroupSpec>,
     pub dummy: String,
+    /// Side of every capm plate, in nm.
+    pub plate: i64,
+    /// Group and index that each position must hold, rows from the bottom and
+    /// the ring included; `None` is a dummy.
+    pub expected: Vec<Vec<Option<(usize, Option<usize>)>>>,
 }
 
 #[derive(Clone, Debug)]
@@ -198,7 +203,20 @@ impl ArraySpec {
                 mirror,
             });
         }
-        Ok(ArraySpec { groups, dummy: d.dummy.net.clone() })
+        let plate = crate::geom::um_to_nm(d.unit.plate_um)
+            .ok_or_else(|| format!("unit.plate_um: {} is not on the 5 nm grid", d.unit.plate_um))?;
+        let grid = crate::tile::grid(&d.pattern, &d.groups)?;
+        let expected =
+            grid.slots.iter().map(|row| row.iter().map(|s| s.map(|s| (s.group, s.index))).collect()).collect();
+        Ok(ArraySpec { groups, dummy: d.dummy.net.clone(), plate, expected })
+    }
+
+    fn slot_name(&self, slot: Option<(usize, Option<usize>)>) -> String {
+        match slot {
+            None => format!("a dummy on {}", self.dummy),
+            Some((g, Some(i))) => format!("{}{i}", self.groups[g].token),
+            Some((g, None)) => self.groups[g].token.clone(),
+        }
     }
 }
 
@@ -334,6 +352,25 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
     if report.cols < 3 || report.rows < 3 {
         report.failures.push(format!("{} x {} positions leave no room for a dummy ring", report.cols, report.rows));
     }
+    let (want_rows, want_cols) = (spec.expected.len(), spec.expected.first().map_or(0, |r| r.len()));
+    if (report.cols, report.rows) != (want_cols, want_rows) {
+        report.failures.push(format!(
+            "the layout has {} x {} positions, the description {want_cols} x {want_rows}",
+            report.cols, report.rows
+        ));
+    }
+    for u in units {
+        if (u.rect.width(), u.rect.height()) != (spec.plate, spec.plate) {
+            report.failures.push(format!(
+                "unit at ({:.3}, {:.3}) um is {:.3} x {:.3} um, the description gives {:.3} um",
+                u.rect.center2().x as f64 / 2000.0,
+                u.rect.center2().y as f64 / 2000.0,
+                u.rect.width() as f64 / 1000.0,
+                u.rect.height() as f64 / 1000.0,
+                spec.plate as f64 / 1000.0
+            ));
+        }
+    }
     for col in 0..report.cols {
         for row in 0..report.rows {
             let held = at.get(&(col, row)).map_or(0, |v| v.len());
@@ -372,6 +409,30 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
                 u.rect.center2().y as f64 / 2000.0,
                 describe(u)
             )),
+        }
+    }
+
+    // every inner position against the pattern
+    if (report.cols, report.rows) == (want_cols, want_rows) {
+        for ((col, row), held) in &at {
+            let ring = *col == 0 || *row == 0 || col + 1 == report.cols || row + 1 == report.rows;
+            let [one] = held.as_slice() else { continue };
+            if ring {
+                continue;
+            }
+            let unit = &units[*one];
+            let dummy = Some(spec.dummy.clone());
+            let is_dummy = unit.top == dummy && unit.bottom == dummy;
+            let actual = if is_dummy { None } else { classify(unit, spec) };
+            let expected = spec.expected[*row][*col];
+            // a unit that belongs to no group is reported once, above
+            if actual != expected && (actual.is_some() || is_dummy) {
+                report.failures.push(format!(
+                    "position ({col}, {row}) holds {}, the pattern gives {}",
+                    spec.slot_name(actual),
+                    spec.slot_name(expected)
+                ));
+            }
         }
     }
 
@@ -473,6 +534,10 @@ mod tests {
                 GroupSpec { token: "N".into(), top: "TN".into(), bottom: "BN".into(), indexed: true, mirror: 0 },
             ],
             dummy: "VSS".into(),
+            plate: 1000,
+            expected: (0..3)
+                .map(|row| (0..6).map(|col| if row == 1 && col > 0 && col < 5 { Some((0, Some(col - 1))) } else { None }).collect())
+                .collect(),
         };
         // on a row at 3 um pitch: P0 to P1 is 9 um, P1 to P2 is 6 um, and only
         // the wrap from P2 back to P0 is as close as 3 um

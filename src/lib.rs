@@ -60,7 +60,16 @@ pub fn write_views(views: &Views, out: &Path) -> Result<Vec<PathBuf>, String> {
     }
     let mut written = Vec::new();
     for ((path, _), temporary) in targets.iter().zip(&staged) {
-        std::fs::rename(temporary, path).map_err(|e| format!("{}: {e}", path.display()))?;
+        if let Err(e) = std::fs::rename(temporary, path) {
+            // a set with one view missing is worse than none
+            for done in &written {
+                std::fs::remove_file(done).ok();
+            }
+            for left in &staged {
+                std::fs::remove_file(left).ok();
+            }
+            return Err(format!("{}: {e}", path.display()));
+        }
         written.push(path.clone());
     }
     Ok(written)

@@ -1,6 +1,7 @@
 use std::path::PathBuf;
 
-use tumbl::check::{check_gds, ArrayReport, ArraySpec, GroupSpec};
+use tumbl::check::{check_gds, ArrayReport, ArraySpec};
+use tumbl::desc::{parse, Description};
 use tumbl::geom::Rect;
 use tumbl::layout::{Cell, Library};
 use tumbl::tech::Layer;
@@ -8,25 +9,60 @@ use tumbl::tech::Layer;
 const PLATE: i64 = 4000;
 const PITCH: i64 = 7000;
 
-fn spec() -> ArraySpec {
-    let group = |token: &str, mirror| GroupSpec {
-        token: token.into(),
-        top: format!("T{token}"),
-        bottom: format!("B{token}"),
-        indexed: false,
-        mirror,
-    };
-    ArraySpec { groups: vec![group("A", 1), group("B", 0)], dummy: "VSS".into() }
+const GROUPS: &str = r#"
+[[group]]
+token = "A"
+top = "TA"
+bottom = "BA"
+side = "left"
+mirror = "B"
+
+[[group]]
+token = "B"
+top = "TB"
+bottom = "BB"
+side = "right"
+mirror = "A"
+"#;
+
+const INDEXED: &str = r#"
+[[group]]
+token = "P"
+indexed = true
+top = "TP"
+bottom = "BP"
+side = "left"
+mirror = "N"
+
+[[group]]
+token = "N"
+indexed = true
+top = "TN"
+bottom = "BN"
+side = "right"
+mirror = "P"
+"#;
+
+fn spec(pattern: &[&str], groups: &str) -> ArraySpec {
+    let rows: Vec<String> = pattern.iter().map(|r| format!("\"{r}\"")).collect();
+    let text = format!(
+        "cell = \"t\"\nprimitive = \"mim_array\"\npattern = [{}]\n[unit]\nplate_um = 4.0\npitch_um = 7.0\n[dummy]\nnet = \"VSS\"\n{groups}",
+        rows.join(", ")
+    );
+    let Description::MimArray(d) = parse(&text, "test").unwrap();
+    ArraySpec::from_description(&d).unwrap()
 }
 
-/// An array drawn flat: plates labelled with their nets, the top plate reached
-/// through one via3. `pattern` lists the inner rows, top first; `shift` moves
-/// every unit of a group right by that many nm; `no_via` leaves one unit's top open.
+/// Token "A" sits on TA and BA, token "P3" on TP and BP3.
+#[derive(Default)]
 struct Drawing<'a> {
     pattern: &'a [&'a str],
-    shift: &'a [(&'a str, i64)],
-    ring: Option<(usize, usize, &'a str)>,
+    group_shift: &'a [(&'a str, i64)],
+    unit_shift: &'a [(usize, usize, i64)],
+    ring: Option<(usize, usize, &'a str, &'a str)>,
+    missing: Option<(usize, usize)>,
     no_via: Option<(usize, usize)>,
+    small: Option<(usize, usize)>,
 }
 
 fn draw(name: &str, d: &Drawing) -> PathBuf {
@@ -35,21 +71,30 @@ fn draw(name: &str, d: &Drawing) -> PathBuf {
     let mut top = Cell::new(name);
     for row in 0..rows {
         for col in 0..cols {
+            if d.missing == Some((col, row)) {
+                continue;
+            }
             let ring = row == 0 || col == 0 || row == rows - 1 || col == cols - 1;
-            let token = if ring {
+            let (token, top_net, bottom_net) = if ring {
                 match d.ring {
-                    Some((c, r, t)) if (c, r) == (col, row) => t.to_string(),
-                    _ => "VSS".to_string(),
+                    Some((c, r, t, b)) if (c, r) == (col, row) => (String::new(), t.to_string(), b.to_string()),
+                    _ => (String::new(), "VSS".to_string(), "VSS".to_string()),
                 }
             } else {
-                d.pattern[rows - 2 - row].split_whitespace().nth(col - 1).unwrap().to_string()
+                let token = d.pattern[rows - 2 - row].split_whitespace().nth(col - 1).unwrap().to_string();
+                let letters: String = token.chars().filter(|c| c.is_ascii_alphabetic()).collect();
+                if token == "VSS" {
+                    (token, "VSS".to_string(), "VSS".to_string())
+                } else {
+                    (token.clone(), format!("T{letters}"), format!("B{token}"))
+                }
             };
-            let (top_net, bottom_net) =
-                if token == "VSS" { ("VSS".to_string(), "VSS".to_string()) } else { (format!("T{token}"), format!("B{token}")) };
-            let dx = d.shift.iter().find(|(t, _)| *t == token).map_or(0, |(_, v)| *v);
-            let x = col as i64 * PITCH + dx;
-            let y = row as i64 * PITCH;
-            let capm = Rect::centered(x, y, PLATE, PLATE);
+            let letters: String = token.chars().filter(|c| c.is_ascii_alphabetic()).collect();
+            let mut dx = d.group_shift.iter().find(|(t, _)| *t == letters).map_or(0, |(_, v)| *v);
+            dx += d.unit_shift.iter().find(|(c, r, _)| (*c, *r) == (col, row)).map_or(0, |(_, _, v)| *v);
+            let (x, y) = (col as i64 * PITCH + dx, row as i64 * PITCH);
+            let side = if d.small == Some((col, row)) { PLATE - 10 } else { PLATE };
+            let capm = Rect::centered(x, y, side, side);
             top.add(Layer::Capm, capm);
             top.add_pin(&bottom_net, Layer::Met3, capm.grow(140));
             top.add_pin(&top_net, Layer::Met4, capm);
@@ -64,18 +109,26 @@ fn draw(name: &str, d: &Drawing) -> PathBuf {
     path
 }
 
-fn judge(name: &str, d: &Drawing) -> ArrayReport {
+fn judge_against(name: &str, d: &Drawing, spec: &ArraySpec) -> ArrayReport {
     let path = draw(name, d);
-    let report = check_gds(&path, &spec()).unwrap();
+    let report = check_gds(&path, spec).unwrap();
     std::fs::remove_file(&path).ok();
     report
+}
+
+fn judge(name: &str, d: &Drawing) -> ArrayReport {
+    judge_against(name, d, &spec(d.pattern, GROUPS))
+}
+
+fn fails_with(report: &ArrayReport, words: &str) -> bool {
+    report.failures.iter().any(|f| f.contains(words))
 }
 
 // A and B on point-symmetric places, each group's centroid at the centre
 const BALANCED: &[&str] = &["A B B A", "B A A B"];
 
-fn shifted<'a>(shift: &'a [(&'a str, i64)]) -> Drawing<'a> {
-    Drawing { pattern: BALANCED, shift, ring: None, no_via: None }
+fn shifted<'a>(group_shift: &'a [(&'a str, i64)]) -> Drawing<'a> {
+    Drawing { pattern: BALANCED, group_shift, ..Default::default() }
 }
 
 #[test]
@@ -88,9 +141,8 @@ fn balanced_pattern_passes() {
 #[test]
 fn group_six_nm_off_fails() {
     let report = judge("six", &shifted(&[("A", 6)]));
-    assert!(!report.passed());
     assert_eq!(report.groups[0].offset(), 6.0);
-    assert!(report.failures.iter().any(|f| f.contains("group A") && f.contains("exceeds")), "{}", report.text());
+    assert!(fails_with(&report, "of group A exceeds"), "{}", report.text());
 }
 
 #[test]
@@ -113,12 +165,43 @@ fn worst_offset_found_in_either_group() {
     assert_eq!(failing_b.worst, (8.0, "group B".to_string()));
 }
 
+// A at (1, 2) and (3, 1) move in opposite directions: both group centroids
+// stay at the centre while the pairs of those units move by half the shift
+fn pair_shift(name: &str, first: i64, second: i64) -> ArrayReport {
+    judge(name, &Drawing { pattern: BALANCED, unit_shift: &[(1, 2, first), (3, 1, second)], ..Default::default() })
+}
+
+#[test]
+fn pair_six_nm_off_fails_with_groups_centred() {
+    let report = pair_shift("pair_six", 12, -12);
+    assert_eq!((report.groups[0].offset(), report.groups[1].offset()), (0.0, 0.0));
+    assert_eq!(report.worst_pair.0, 6.0);
+    assert!(fails_with(&report, "of pair A at"), "{}", report.text());
+}
+
+#[test]
+fn pair_four_nm_off_passes() {
+    let report = pair_shift("pair_four", 8, -8);
+    assert!(report.passed(), "{}", report.text());
+    assert_eq!(report.worst_pair.0, 4.0);
+}
+
+#[test]
+fn worst_pair_found_in_either_order() {
+    let first = pair_shift("pair_order_a", 8, -6);
+    assert_eq!(first.worst_pair.0, 4.0);
+    assert!(first.worst_pair.1.contains(", 14.000)"), "{}", first.text());
+    let second = pair_shift("pair_order_b", 6, -8);
+    assert_eq!(second.worst_pair.0, 4.0);
+    assert!(second.worst_pair.1.contains(", 7.000)"), "{}", second.text());
+}
+
 #[test]
 fn two_by_two_centroid_matches_hand_calculation() {
     // ring of 4 x 4 at 7 um pitch: centre row coordinate 1.5 pitches; group A
     // on inner row 2, so its centroid sits 0.5 pitch = 3500 nm above the centre,
     // B as far below, and each A unit faces a B unit through the centre
-    let report = judge("hand", &Drawing { pattern: &["A A", "B B"], shift: &[], ring: None, no_via: None });
+    let report = judge("hand", &Drawing { pattern: &["A A", "B B"], ..Default::default() });
     assert_eq!(report.center, (1.5 * PITCH as f64, 1.5 * PITCH as f64));
     assert_eq!((report.groups[0].dx, report.groups[0].dy), (0.0, 3500.0));
     assert_eq!((report.groups[1].dx, report.groups[1].dy), (0.0, -3500.0));
@@ -128,34 +211,69 @@ fn two_by_two_centroid_matches_hand_calculation() {
 
 #[test]
 fn ring_position_without_dummy_fails() {
-    let report = judge("ring", &Drawing { pattern: BALANCED, shift: &[], ring: Some((0, 1, "A")), no_via: None });
-    assert!(report.failures.iter().any(|f| f.contains("ring position (0, 1)")), "{}", report.text());
+    let active = judge("ring", &Drawing { pattern: BALANCED, ring: Some((0, 1, "TA", "BA")), ..Default::default() });
+    assert!(fails_with(&active, "ring position (0, 1)"), "{}", active.text());
+
+    let half = judge("ring_half", &Drawing { pattern: BALANCED, ring: Some((5, 2, "VSS", "BA")), ..Default::default() });
+    assert!(fails_with(&half, "ring position (5, 2)"), "{}", half.text());
+
+    let empty = judge("ring_empty", &Drawing { pattern: BALANCED, missing: Some((2, 0)), ..Default::default() });
+    assert!(fails_with(&empty, "grid position (2, 0) holds 0 units"), "{}", empty.text());
 }
 
 #[test]
 fn open_top_plate_fails() {
-    let report = judge("open", &Drawing { pattern: BALANCED, shift: &[], ring: None, no_via: Some((2, 1)) });
-    assert!(report.failures.iter().any(|f| f.contains("belongs to no group")), "{}", report.text());
+    let report = judge("open", &Drawing { pattern: BALANCED, no_via: Some((2, 1)), ..Default::default() });
+    assert!(fails_with(&report, "belongs to no group"), "{}", report.text());
+}
+
+#[test]
+fn undersized_unit_fails() {
+    let report = judge("small", &Drawing { pattern: BALANCED, small: Some((0, 0)), ..Default::default() });
+    assert!(fails_with(&report, "is 3.990 x 3.990 um"), "{}", report.text());
+}
+
+#[test]
+fn placement_against_the_pattern() {
+    // P0/N0 and P1/N1 stay point-symmetric when both pairs trade places, so
+    // only the comparison with the pattern sees it
+    let pattern: &[&str] = &["P0 A A P1", "N1 B B N0"];
+    let swapped: &[&str] = &["P1 A A P0", "N0 B B N1"];
+    let expected = spec(pattern, &format!("{GROUPS}{INDEXED}"));
+    let clean = judge_against("pattern_clean", &Drawing { pattern, ..Default::default() }, &expected);
+    assert!(!fails_with(&clean, "the pattern gives"), "{}", clean.text());
+    let moved = judge_against("pattern_swapped", &Drawing { pattern: swapped, ..Default::default() }, &expected);
+    assert!(fails_with(&moved, "position (1, 2) holds P1, the pattern gives P0"), "{}", moved.text());
+    assert_eq!(moved.worst_pair.0, clean.worst_pair.0);
+
+    let inner = &["A B VSS A", "B A A B"];
+    let dummy = judge_against(
+        "pattern_dummy",
+        &Drawing { pattern: inner, ..Default::default() },
+        &spec(BALANCED, GROUPS),
+    );
+    assert!(fails_with(&dummy, "position (3, 2) holds a dummy on VSS, the pattern gives B"), "{}", dummy.text());
 }
 
 #[test]
 fn missing_empty_and_garbled_layouts_fail() {
     let dir = std::env::temp_dir().join(format!("tumbl-check-bad-{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
-    assert!(check_gds(&dir.join("absent.gds"), &spec()).is_err());
+    let spec = spec(BALANCED, GROUPS);
+    assert!(check_gds(&dir.join("absent.gds"), &spec).is_err());
 
     let empty = dir.join("empty.gds");
     std::fs::write(&empty, b"").unwrap();
-    assert!(check_gds(&empty, &spec()).unwrap_err().contains("empty"));
+    assert!(check_gds(&empty, &spec).unwrap_err().contains("empty"));
 
     let garbled = dir.join("garbled.gds");
     let mut bytes = std::fs::read(draw("garble_source", &shifted(&[]))).unwrap();
     bytes.truncate(bytes.len() / 2);
     std::fs::write(&garbled, &bytes).unwrap();
-    assert!(check_gds(&garbled, &spec()).is_err());
+    assert!(check_gds(&garbled, &spec).is_err());
 
     let text = dir.join("text.gds");
     std::fs::write(&text, b"cell = \"not a layout\"\n").unwrap();
-    assert!(check_gds(&text, &spec()).is_err());
+    assert!(check_gds(&text, &spec).is_err());
     std::fs::remove_dir_all(&dir).ok();
 }

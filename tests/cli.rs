@@ -150,3 +150,38 @@ fn dac_array_passes_its_own_check() {
     assert!(text.ends_with("PASS\n"));
     std::fs::remove_dir_all(&out).ok();
 }
+
+#[test]
+fn check_exits_one_on_a_failing_array() {
+    let out = scratch("failing");
+    let tumbl = env!("CARGO_BIN_EXE_tumbl");
+    let built = Command::new(tumbl).args(["build", "tests/cases/small_array.toml", "--out"]).arg(&out).output().unwrap();
+    assert!(built.status.success());
+    // two rows cannot hold each group's centroid at the centre
+    let checked = Command::new(tumbl)
+        .args(["check", "tests/cases/small_array.toml"])
+        .arg(out.join("gds/small_array.gds"))
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&checked.stdout);
+    assert_eq!(checked.status.code(), Some(1), "{text}");
+    assert!(text.contains("FAIL: centroid offset 6500.0 nm of group P exceeds 5 nm"), "{text}");
+    std::fs::remove_dir_all(&out).ok();
+}
+
+#[test]
+fn failed_rename_takes_back_the_views_already_placed() {
+    let out = scratch("rename");
+    // a folder where the GDS should go makes the second of three renames fail
+    let blocker = out.join("gds/small_array.gds");
+    std::fs::create_dir_all(&blocker).unwrap();
+    std::fs::write(blocker.join("keep"), "").unwrap();
+    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
+        .args(["build", "tests/cases/small_array.toml", "--out"])
+        .arg(&out)
+        .output()
+        .unwrap();
+    assert_eq!(result.status.code(), Some(2));
+    assert_eq!(files_under(&out), vec![blocker.join("keep")]);
+    std::fs::remove_dir_all(&out).ok();
+}

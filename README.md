@@ -1,6 +1,6 @@
 # TUMBL
 
-TUMBL compiles matched SKY130 layout from tiled unit cells. One TOML description of a cell gives its SPICE netlist, its GDS and its LEF abstract, through the Rust compiler `tumbl`. The compiler is proved on the analog half of a 15-level third-order delta-sigma audio DAC: a fully differential DCT-SRC stage (`dac_stage`) at 2.8224 MHz with 14 MiM units per side driven by DWA, a folded-cascode OTA with switched-capacitor CMFB and a 4-bit bias trim.
+TUMBL compiles matched SKY130 layout from tiled unit cells. One TOML description of a cell gives its SPICE netlist, its GDS and its LEF abstract, through the Rust compiler `tumbl`. Its first product is the analog half of a 15-level third-order delta-sigma audio DAC: a fully differential DCT-SRC stage (`dac_stage`) at 2.8224 MHz with 14 MiM units per side driven by DWA, a folded-cascode OTA with switched-capacitor CMFB and a 4-bit bias trim.
 
 The MiM unit array `dac_caparray` is built and passes the DRC, LVS, PEX and LEF checks of the sign-off; the sign-off as a whole is open. The OTA, the switches and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
 
