@@ -248,9 +248,11 @@ layouts.
      - The geometry check passed two DWA indices that trade places, an
        undersized dummy and a dummy inside the array.
      - should fix
-     - Fixed. Every inner position is compared with the pattern and every
-       plate with the described size, each with a test. The DWA spread is
-       printed without a limit, because no requirement gives one.
+     - Fixed. Every inner position is compared with the pattern, which the
+       check reads apart from the tiler, and every plate with the described
+       size, each with a test. The planted fault ``dwa_indices_swapped``
+       shows the comparison on the real array. The DWA spread is printed
+       without a limit, because no requirement gives one.
    * - A5
      - The tests did not cover the pair limit alone, the worst pair in both
        orders, exit code 1, an empty ring position or a dummy with one plate

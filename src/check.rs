@@ -205,9 +205,7 @@ impl ArraySpec {
         }
         let plate = crate::geom::um_to_nm(d.unit.plate_um)
             .ok_or_else(|| format!("unit.plate_um: {} is not on the 5 nm grid", d.unit.plate_um))?;
-        let grid = crate::tile::grid(&d.pattern, &d.groups)?;
-        let expected =
-            grid.slots.iter().map(|row| row.iter().map(|s| s.map(|s| (s.group, s.index))).collect()).collect();
+        let expected = expected_positions(&d.pattern, &groups)?;
         Ok(ArraySpec { groups, dummy: d.dummy.net.clone(), plate, expected })
     }
 
@@ -218,6 +216,32 @@ impl ArraySpec {
             Some((g, None)) => self.groups[g].token.clone(),
         }
     }
+}
+
+/// Reads the pattern apart from the tiler, so that a fault in the tiler's
+/// reading cannot hide from the comparison.
+fn expected_positions(pattern: &[String], groups: &[GroupSpec]) -> Result<Vec<Vec<Option<(usize, Option<usize>)>>>, String> {
+    let rows: Vec<Vec<&str>> = pattern.iter().map(|r| r.split_whitespace().collect()).collect();
+    let width = rows.first().map_or(0, |r| r.len());
+    if width == 0 || rows.iter().any(|r| r.len() != width) {
+        return Err("pattern: rows are empty or of unequal length".into());
+    }
+    let mut expected = vec![vec![None; width + 2]; rows.len() + 2];
+    for (i, row) in rows.iter().enumerate() {
+        for (j, token) in row.iter().enumerate() {
+            let slot = groups.iter().enumerate().find_map(|(g, group)| {
+                let rest = token.strip_prefix(group.token.as_str())?;
+                match (group.indexed, rest.parse::<usize>()) {
+                    (false, _) if rest.is_empty() => Some((g, None)),
+                    (true, Ok(index)) if index.to_string() == rest => Some((g, Some(index))),
+                    _ => None,
+                }
+            });
+            let slot = slot.ok_or_else(|| format!("pattern: '{token}' names no group"))?;
+            expected[rows.len() - i][j + 1] = Some(slot);
+        }
+    }
+    Ok(expected)
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -524,6 +548,23 @@ mod tests {
 
     fn unit(x: i64, y: i64, top: &str, bottom: &str) -> UnitNets {
         UnitNets { rect: Rect::centered(x, y, 1000, 1000), top: Some(top.into()), bottom: Some(bottom.into()) }
+    }
+
+    #[test]
+    fn pattern_tokens_are_read_strictly() {
+        let groups = vec![
+            GroupSpec { token: "P".into(), top: "TP".into(), bottom: "BP".into(), indexed: true, mirror: 1 },
+            GroupSpec { token: "HP".into(), top: "VGP".into(), bottom: "OUTP".into(), indexed: false, mirror: 0 },
+        ];
+        let read = |rows: &[&str]| expected_positions(&rows.iter().map(|r| r.to_string()).collect::<Vec<_>>(), &groups);
+        let grid = read(&["P1 HP", "HP P0"]).unwrap();
+        assert_eq!(grid[2][1], Some((0, Some(1))));
+        assert_eq!(grid[1][1], Some((1, None)));
+        assert_eq!(grid[0][1], None);
+        assert!(read(&["P01 HP"]).is_err());
+        assert!(read(&["P HP"]).is_err());
+        assert!(read(&["HP1 P0"]).is_err());
+        assert!(read(&["P0 HP", "P1"]).is_err());
     }
 
     #[test]
