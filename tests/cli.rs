@@ -134,39 +134,34 @@ fn check_refuses_missing_layout() {
     assert!(String::from_utf8_lossy(&result.stderr).contains("no_such_layout.gds"));
 }
 
-#[test]
-fn dac_array_passes_its_own_check() {
-    let out = scratch("roundtrip");
+/// Builds a description into a scratch folder and checks the GDS it wrote.
+fn build_and_check(cell: &str, description: &str) -> (Option<i32>, String) {
+    let out = scratch(&format!("check-{cell}"));
     let tumbl = env!("CARGO_BIN_EXE_tumbl");
-    let built = Command::new(tumbl).args(["build", "cells/dac_caparray.toml", "--out"]).arg(&out).output().unwrap();
+    let built = Command::new(tumbl).args(["build", description, "--out"]).arg(&out).output().unwrap();
     assert!(built.status.success());
     let checked = Command::new(tumbl)
-        .args(["check", "cells/dac_caparray.toml"])
-        .arg(out.join("gds/dac_caparray.gds"))
+        .args(["check", description])
+        .arg(out.join(format!("gds/{cell}.gds")))
         .output()
         .unwrap();
-    let text = String::from_utf8_lossy(&checked.stdout);
-    assert_eq!(checked.status.code(), Some(0), "{text}");
-    assert!(text.ends_with("PASS\n"));
     std::fs::remove_dir_all(&out).ok();
+    (checked.status.code(), String::from_utf8_lossy(&checked.stdout).into_owned())
+}
+
+#[test]
+fn dac_array_passes_its_own_check() {
+    let (code, text) = build_and_check("dac_caparray", "cells/dac_caparray.toml");
+    assert_eq!(code, Some(0), "{text}");
+    assert!(text.ends_with("PASS\n"));
 }
 
 #[test]
 fn check_exits_one_on_a_failing_array() {
-    let out = scratch("failing");
-    let tumbl = env!("CARGO_BIN_EXE_tumbl");
-    let built = Command::new(tumbl).args(["build", "tests/cases/small_array.toml", "--out"]).arg(&out).output().unwrap();
-    assert!(built.status.success());
     // two rows cannot hold each group's centroid at the centre
-    let checked = Command::new(tumbl)
-        .args(["check", "tests/cases/small_array.toml"])
-        .arg(out.join("gds/small_array.gds"))
-        .output()
-        .unwrap();
-    let text = String::from_utf8_lossy(&checked.stdout);
-    assert_eq!(checked.status.code(), Some(1), "{text}");
+    let (code, text) = build_and_check("small_array", "tests/cases/small_array.toml");
+    assert_eq!(code, Some(1), "{text}");
     assert!(text.contains("FAIL: centroid offset 6500.0 nm of group P exceeds 5 nm"), "{text}");
-    std::fs::remove_dir_all(&out).ok();
 }
 
 #[test]
