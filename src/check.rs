@@ -341,6 +341,10 @@ fn classify(unit: &UnitNets, spec: &ArraySpec) -> Option<(usize, Option<usize>)>
     }
 }
 
+fn is_dummy(unit: &UnitNets, spec: &ArraySpec) -> bool {
+    unit.top.as_deref() == Some(spec.dummy.as_str()) && unit.bottom.as_deref() == Some(spec.dummy.as_str())
+}
+
 fn describe(unit: &UnitNets) -> String {
     format!(
         "{}/{}",
@@ -373,6 +377,8 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
         let p = u.rect.center2();
         at.entry((line_of(&xs, p.x), line_of(&ys, p.y))).or_default().push(i);
     }
+    let (cols, rows) = (report.cols, report.rows);
+    let is_ring = |col: usize, row: usize| col == 0 || row == 0 || col + 1 == cols || row + 1 == rows;
     if report.cols < 3 || report.rows < 3 {
         report.failures.push(format!("{} x {} positions leave no room for a dummy ring", report.cols, report.rows));
     }
@@ -401,14 +407,12 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
             if held != 1 {
                 report.failures.push(format!("grid position ({col}, {row}) holds {held} units"));
             }
-            let ring = col == 0 || row == 0 || col + 1 == report.cols || row + 1 == report.rows;
-            if !ring || held != 1 {
+            if !is_ring(col, row) || held != 1 {
                 continue;
             }
             report.ring += 1;
             let unit = &units[at[&(col, row)][0]];
-            let dummy = Some(spec.dummy.clone());
-            if unit.top != dummy || unit.bottom != dummy {
+            if !is_dummy(unit, spec) {
                 report.failures.push(format!(
                     "ring position ({col}, {row}) holds a unit on {}, not a dummy on {}",
                     describe(unit),
@@ -421,8 +425,7 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
     // sort the active units into groups
     let mut members: Vec<Vec<(usize, Option<usize>)>> = vec![Vec::new(); spec.groups.len()];
     for (i, u) in units.iter().enumerate() {
-        let dummy = Some(spec.dummy.clone());
-        if u.top == dummy && u.bottom == dummy {
+        if is_dummy(u, spec) {
             continue;
         }
         match classify(u, spec) {
@@ -439,18 +442,16 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
     // every inner position against the pattern
     if (report.cols, report.rows) == (want_cols, want_rows) {
         for ((col, row), held) in &at {
-            let ring = *col == 0 || *row == 0 || col + 1 == report.cols || row + 1 == report.rows;
             let [one] = held.as_slice() else { continue };
-            if ring {
+            if is_ring(*col, *row) {
                 continue;
             }
             let unit = &units[*one];
-            let dummy = Some(spec.dummy.clone());
-            let is_dummy = unit.top == dummy && unit.bottom == dummy;
-            let actual = if is_dummy { None } else { classify(unit, spec) };
+            let dummy = is_dummy(unit, spec);
+            let actual = if dummy { None } else { classify(unit, spec) };
             let expected = spec.expected[*row][*col];
             // a unit that belongs to no group is reported once, above
-            if actual != expected && (actual.is_some() || is_dummy) {
+            if actual != expected && (actual.is_some() || dummy) {
                 report.failures.push(format!(
                     "position ({col}, {row}) holds {}, the pattern gives {}",
                     spec.slot_name(actual),

@@ -67,10 +67,6 @@ impl ArrayGeometry {
         self.first_y + row as i64 * self.pitch
     }
 
-    pub fn center_x(&self) -> i64 {
-        self.width / 2
-    }
-
     /// Met3 outline of a unit's bottom plate about its centre.
     pub fn bottom_plate(&self) -> Rect {
         let half = self.plate / 2 + CAPM_MET3_ENCLOSURE;

@@ -27,14 +27,13 @@ struct Run {
     written: Vec<PathBuf>,
 }
 
+fn build_into(description: &str, out: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_tumbl")).args(["build", description, "--out"]).arg(out).output().unwrap()
+}
+
 fn build(case: &str) -> Run {
     let out = scratch(case.trim_end_matches(".toml"));
-    let description = format!("tests/cases/{case}");
-    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
-        .args(["build", &description, "--out"])
-        .arg(&out)
-        .output()
-        .unwrap();
+    let result = build_into(&format!("tests/cases/{case}"), &out);
     let written = files_under(&out);
     std::fs::remove_dir_all(&out).ok();
     Run { code: result.status.code(), stderr: String::from_utf8_lossy(&result.stderr).into_owned(), written }
@@ -114,11 +113,7 @@ fn unwritable_output_leaves_nothing() {
     let dir = scratch("blocked");
     let blocker = dir.join("out");
     std::fs::write(&blocker, "a file where the build folder should be").unwrap();
-    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
-        .args(["build", "tests/cases/small_array.toml", "--out"])
-        .arg(&blocker)
-        .output()
-        .unwrap();
+    let result = build_into("tests/cases/small_array.toml", &blocker);
     assert_eq!(result.status.code(), Some(2));
     assert_eq!(files_under(&dir), vec![blocker]);
     std::fs::remove_dir_all(&dir).ok();
@@ -137,10 +132,8 @@ fn check_refuses_missing_layout() {
 /// Builds a description into a scratch folder and checks the GDS it wrote.
 fn build_and_check(cell: &str, description: &str) -> (Option<i32>, String) {
     let out = scratch(&format!("check-{cell}"));
-    let tumbl = env!("CARGO_BIN_EXE_tumbl");
-    let built = Command::new(tumbl).args(["build", description, "--out"]).arg(&out).output().unwrap();
-    assert!(built.status.success());
-    let checked = Command::new(tumbl)
+    assert!(build_into(description, &out).status.success());
+    let checked = Command::new(env!("CARGO_BIN_EXE_tumbl"))
         .args(["check", description])
         .arg(out.join(format!("gds/{cell}.gds")))
         .output()
@@ -171,11 +164,7 @@ fn failed_rename_takes_back_the_views_already_placed() {
     let blocker = out.join("gds/small_array.gds");
     std::fs::create_dir_all(&blocker).unwrap();
     std::fs::write(blocker.join("keep"), "").unwrap();
-    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
-        .args(["build", "tests/cases/small_array.toml", "--out"])
-        .arg(&out)
-        .output()
-        .unwrap();
+    let result = build_into("tests/cases/small_array.toml", &out);
     assert_eq!(result.status.code(), Some(2));
     assert_eq!(files_under(&out), vec![blocker.join("keep")]);
     std::fs::remove_dir_all(&out).ok();
