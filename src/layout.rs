@@ -1,5 +1,7 @@
 //! Cells of rectangles, instances, labels and pins.
 
+use std::collections::{BTreeSet, HashMap};
+
 use crate::geom::{Point, Rect, Transform};
 use crate::tech::Layer;
 
@@ -71,25 +73,24 @@ impl Library {
         self.cells.iter().find(|c| c.name == name)
     }
 
-    /// Every shape of the top cell with instances flattened.
-    pub fn flatten(&self) -> Vec<Shape> {
-        let mut out = Vec::new();
-        self.flatten_into(self.top(), &Transform::translate(0, 0), &mut out);
-        out
+    /// Every layer that a cell draws on, its instances' included, each cell
+    /// visited once however often it is placed.
+    pub fn layers_of(&self, name: &str) -> BTreeSet<Layer> {
+        let mut seen = HashMap::new();
+        self.collect_layers(name, &mut seen)
     }
 
-    fn flatten_into(&self, cell: &Cell, at: &Transform, out: &mut Vec<Shape>) {
-        for s in &cell.shapes {
-            out.push(Shape { layer: s.layer, rect: at.apply_rect(&s.rect) });
+    fn collect_layers(&self, name: &str, seen: &mut HashMap<String, BTreeSet<Layer>>) -> BTreeSet<Layer> {
+        if let Some(done) = seen.get(name) {
+            return done.clone();
         }
+        let cell = self.cell(name).expect("instances name cells of the library");
+        let mut layers: BTreeSet<Layer> = cell.shapes.iter().map(|s| s.layer).collect();
+        layers.extend(cell.pins.iter().map(|p| p.layer));
         for inst in &cell.instances {
-            let child = self.cell(&inst.cell).expect("instances name cells of the library");
-            self.flatten_into(child, &at.compose(&inst.transform), out);
+            layers.extend(self.collect_layers(&inst.cell, seen));
         }
-    }
-
-    /// Bounding box of all drawn shapes.
-    pub fn bbox(&self) -> Option<Rect> {
-        self.flatten().iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
+        seen.insert(name.to_string(), layers.clone());
+        layers
     }
 }

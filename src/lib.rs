@@ -1,16 +1,27 @@
 //! TUMBL: matched unit-cell arrays for SKY130, from one description to
 //! netlist, GDS and LEF.
 
-pub mod check;
-pub mod desc;
-pub mod gds;
+// base
 pub mod geom;
-pub mod layout;
-pub mod lef;
-pub mod netlist;
-pub mod prim;
 pub mod tech;
-pub mod tile;
+
+// data
+pub mod desc;
+pub mod layout;
+pub mod netlist;
+
+// output
+pub mod io;
+
+// drawing and placement
+pub mod draw;
+pub mod place;
+
+// primitives
+pub mod prim;
+
+// checks
+pub mod check;
 
 use std::path::{Path, PathBuf};
 
@@ -31,8 +42,8 @@ pub fn generate(description: &Path) -> Result<Views, String> {
     Ok(Views {
         cell: parsed.cell().to_string(),
         spice: built.circuit.to_spice(&by),
-        gds: gds::to_bytes(&built.library)?,
-        lef: lef::to_string(&built.library, &built.outline, &ground, &by)?,
+        gds: io::gds::to_bytes(&built.library)?,
+        lef: io::lef::to_string(&built.library, &built.outline, &ground, &by)?,
     })
 }
 

@@ -1,10 +1,20 @@
-//! SKY130 layers, design rules and device names used by the generators.
+//! SKY130 layers, vias, design rules and device names, in nm.
 //!
-//! Rules are in nm. Where the kit's KLayout deck and Magic's rule set differ,
-//! the stricter of the two is kept.
+//! Where the kit's KLayout deck and Magic's rule set differ, the stricter of
+//! the two is kept.
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon,
+    Npc,
+    Li1,
+    Mcon,
+    Met1,
+    Via,
     Met2,
     Via2,
     Met3,
@@ -13,10 +23,35 @@ pub enum Layer {
     Via4,
     Met5,
     Capm,
+    Nsdm,
+    Psdm,
+    Lvtn,
+    Hvtp,
+    Rpm,
+    PolyRes,
+    PrBoundary,
+}
+
+/// What a GDS datatype of a layer carries.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Purpose {
+    Drawing,
+    Pin,
+    Label,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 8] = [
+    pub const ALL: [Layer; 25] = [
+        Layer::Nwell,
+        Layer::Diff,
+        Layer::Tap,
+        Layer::Poly,
+        Layer::Licon,
+        Layer::Npc,
+        Layer::Li1,
+        Layer::Mcon,
+        Layer::Met1,
+        Layer::Via,
         Layer::Met2,
         Layer::Via2,
         Layer::Met3,
@@ -25,11 +60,28 @@ impl Layer {
         Layer::Via4,
         Layer::Met5,
         Layer::Capm,
+        Layer::Nsdm,
+        Layer::Psdm,
+        Layer::Lvtn,
+        Layer::Hvtp,
+        Layer::Rpm,
+        Layer::PolyRes,
+        Layer::PrBoundary,
     ];
 
     /// GDS layer and datatype of the drawing.
     pub fn gds(&self) -> (i16, i16) {
         match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::Licon => (66, 44),
+            Layer::Npc => (95, 20),
+            Layer::Li1 => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Via => (68, 44),
             Layer::Met2 => (69, 20),
             Layer::Via2 => (69, 44),
             Layer::Met3 => (70, 20),
@@ -38,37 +90,67 @@ impl Layer {
             Layer::Via4 => (71, 44),
             Layer::Met5 => (72, 20),
             Layer::Capm => (89, 44),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Lvtn => (125, 44),
+            Layer::Hvtp => (78, 44),
+            Layer::Rpm => (86, 20),
+            Layer::PolyRes => (66, 13),
+            Layer::PrBoundary => (235, 4),
         }
     }
 
-    /// GDS datatype of pins and their labels, for routing layers.
+    /// GDS datatype of pins and their labels.
     pub fn pin_datatype(&self) -> Option<i16> {
-        self.is_metal().then_some(16)
+        self.takes_text().then_some(16)
     }
 
-    /// GDS datatype of plain text labels, for routing layers.
+    /// GDS datatype of plain text labels.
     pub fn label_datatype(&self) -> Option<i16> {
-        self.is_metal().then_some(5)
+        match self {
+            Layer::Diff => Some(6),
+            l if l.takes_text() => Some(5),
+            _ => None,
+        }
+    }
+
+    fn takes_text(&self) -> bool {
+        matches!(self, Layer::Nwell | Layer::Diff | Layer::Poly | Layer::Li1) || self.is_metal()
     }
 
     pub fn is_metal(&self) -> bool {
-        matches!(self, Layer::Met2 | Layer::Met3 | Layer::Met4 | Layer::Met5)
+        matches!(self, Layer::Met1 | Layer::Met2 | Layer::Met3 | Layer::Met4 | Layer::Met5)
     }
 
-    pub fn from_gds(layer: i16, datatype: i16) -> Option<Layer> {
-        Layer::ALL.into_iter().find(|l| l.gds() == (layer, datatype))
+    /// Layers that carry a net: the cuts join them, as `VIAS` says.
+    pub fn is_conductor(&self) -> bool {
+        matches!(self, Layer::Diff | Layer::Tap | Layer::Poly | Layer::Li1 | Layer::Capm) || self.is_metal()
     }
 
-    /// Routing layer whose pin or label purpose this is.
-    pub fn from_gds_text(layer: i16, datatype: i16) -> Option<Layer> {
-        Layer::ALL
-            .into_iter()
-            .find(|l| l.gds().0 == layer && (l.pin_datatype() == Some(datatype) || l.label_datatype() == Some(datatype)))
+    /// Reads a GDS layer and datatype; `None` is a pair that this kit does not use.
+    pub fn from_gds(layer: i16, datatype: i16) -> Option<(Layer, Purpose)> {
+        Layer::ALL.into_iter().find_map(|l| {
+            if l.gds().0 != layer {
+                None
+            } else if l.gds().1 == datatype {
+                Some((l, Purpose::Drawing))
+            } else if l.pin_datatype() == Some(datatype) {
+                Some((l, Purpose::Pin))
+            } else if l.label_datatype() == Some(datatype) {
+                Some((l, Purpose::Label))
+            } else {
+                None
+            }
+        })
     }
 
-    /// Name in the kit's technology LEF.
-    pub fn lef_name(&self) -> &'static str {
-        match self {
+    /// Name in the kit's technology LEF, for routing layers and cuts.
+    pub fn lef_name(&self) -> Option<&'static str> {
+        Some(match self {
+            Layer::Li1 => "li1",
+            Layer::Mcon => "mcon",
+            Layer::Met1 => "met1",
+            Layer::Via => "via",
             Layer::Met2 => "met2",
             Layer::Via2 => "via2",
             Layer::Met3 => "met3",
@@ -76,14 +158,127 @@ impl Layer {
             Layer::Met4 => "met4",
             Layer::Via4 => "via4",
             Layer::Met5 => "met5",
-            Layer::Capm => "capm",
+            _ => return None,
+        })
+    }
+
+    /// Routing track grid of the kit's technology LEF in the preferred
+    /// direction: (vertical, offset, pitch). Tracks lie at offset + k pitch.
+    pub fn tracks(&self) -> Option<(bool, i64, i64)> {
+        match self {
+            Layer::Met1 => Some((false, 170, 340)),
+            Layer::Met2 => Some((true, 230, 460)),
+            Layer::Met3 => Some((false, 340, 680)),
+            Layer::Met4 => Some((true, 460, 920)),
+            Layer::Met5 => Some((false, 1700, 3400)),
+            _ => None,
         }
     }
 }
 
+/// A cut, the layers it joins and its size rules.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Via {
+    pub cut: Layer,
+    /// Each layer that the cut lands on from above.
+    pub below: &'static [Layer],
+    pub above: Layer,
+    pub size: i64,
+    pub space: i64,
+    pub below_enclosure: i64,
+    pub above_enclosure: i64,
+}
+
+// licon.1, licon.2, licon.5a, li.5
+pub const LICON: Via = Via {
+    cut: Layer::Licon,
+    below: &[Layer::Diff, Layer::Tap, Layer::Poly],
+    above: Layer::Li1,
+    size: 170,
+    space: 170,
+    below_enclosure: 40,
+    above_enclosure: 80,
+};
+// ct.1, ct.2, m1.5
+pub const MCON: Via = Via {
+    cut: Layer::Mcon,
+    below: &[Layer::Li1],
+    above: Layer::Met1,
+    size: 170,
+    space: 190,
+    below_enclosure: 0,
+    above_enclosure: 60,
+};
+// via.1a, via.2, via.5a, m2.5
+pub const VIA: Via = Via {
+    cut: Layer::Via,
+    below: &[Layer::Met1],
+    above: Layer::Met2,
+    size: 150,
+    space: 170,
+    below_enclosure: 85,
+    above_enclosure: 85,
+};
+// via2.1a, via2.2, via2.4a, m3.4 taken at via2.4a
+pub const VIA2: Via = Via {
+    cut: Layer::Via2,
+    below: &[Layer::Met2],
+    above: Layer::Met3,
+    size: 200,
+    space: 200,
+    below_enclosure: 85,
+    above_enclosure: 85,
+};
+// via3.1, via3.2, via3.5, m4.3
+pub const VIA3: Via = Via {
+    cut: Layer::Via3,
+    below: &[Layer::Met3],
+    above: Layer::Met4,
+    size: 200,
+    space: 200,
+    below_enclosure: 90,
+    above_enclosure: 65,
+};
+// via4.1, via4.2, via4.4, m5.3
+pub const VIA4: Via = Via {
+    cut: Layer::Via4,
+    below: &[Layer::Met4],
+    above: Layer::Met5,
+    size: 800,
+    space: 800,
+    below_enclosure: 190,
+    above_enclosure: 310,
+};
+
+pub const VIAS: [Via; 6] = [LICON, MCON, VIA, VIA2, VIA3, VIA4];
+
+pub fn via(cut: Layer) -> Option<&'static Via> {
+    VIAS.iter().find(|v| v.cut == cut)
+}
+
+/// A cut over `over` lands on `over` and on nothing else below, as the MiM
+/// contact does: via3 over capm joins capm to met4 and never met3.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Landing {
+    pub cut: Layer,
+    pub over: Layer,
+}
+
+pub const LANDINGS: [Landing; 1] = [Landing { cut: Layer::Via3, over: Layer::Capm }];
+
+/// Where `by` crosses `layer`, the crossed part carries no net: diff under
+/// poly is a channel, so a source and a drain are diff outside poly.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Channel {
+    pub layer: Layer,
+    pub by: Layer,
+}
+
+pub const CHANNELS: [Channel; 1] = [Channel { layer: Layer::Diff, by: Layer::Poly }];
+
 pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
 
-// metals
+// metals: m2.1, m2.2, m3.1, m3.2 for wide metal, m4.1, m4.2 for wide metal, m5.1, m5.2
 pub const MET2_WIDTH: i64 = 140;
 pub const MET2_SPACE: i64 = 140;
 pub const MET3_WIDTH: i64 = 300;
@@ -93,25 +288,15 @@ pub const MET4_SPACE_WIDE: i64 = 400;
 pub const MET5_WIDTH: i64 = 1600;
 pub const MET5_SPACE: i64 = 1600;
 
-// cuts
-pub const VIA2_SIZE: i64 = 200;
-pub const VIA2_SPACE: i64 = 200;
-pub const VIA2_MET2_ENCLOSURE: i64 = 85;
-pub const VIA2_MET3_ENCLOSURE: i64 = 85;
-pub const VIA3_SIZE: i64 = 200;
-pub const VIA3_SPACE: i64 = 200;
-pub const VIA3_MET3_ENCLOSURE: i64 = 90;
-pub const VIA3_MET4_ENCLOSURE: i64 = 65;
-pub const VIA4_SIZE: i64 = 800;
-pub const VIA4_SPACE: i64 = 800;
-pub const VIA4_MET4_ENCLOSURE: i64 = 190;
-pub const VIA4_MET5_ENCLOSURE: i64 = 310;
-
 // MiM capacitor
+/// capm.1
 pub const CAPM_WIDTH: i64 = 1000;
+/// capm.2a
 pub const CAPM_SPACE: i64 = 840;
 pub const CAPM_ASPECT_MAX: i64 = 20;
+/// capm.3
 pub const CAPM_MET3_ENCLOSURE: i64 = 140;
+/// capm.4
 pub const CAPM_VIA3_ENCLOSURE: i64 = 140;
 /// capm.8 in Magic: 0.1 um from the via2 contact, which is the cut grown by 40 nm.
 pub const CAPM_VIA2_SPACE: i64 = 140;
@@ -119,3 +304,41 @@ pub const CAPM_VIA2_SPACE: i64 = 140;
 pub const CAPM_PLATE_SPACE: i64 = 1200;
 /// capm.11 in Magic, against metal3 of another net.
 pub const CAPM_FOREIGN_MET3_SPACE: i64 = 1340;
+
+/// Drawing sizes of the MiM array generator, chosen above the rules.
+pub mod mim_array {
+    pub const PIN_LENGTH: i64 = 1000;
+    pub const SPINE_WIDTH: i64 = 2000;
+    pub const SPINE_PITCH: i64 = 3000;
+    /// The first spine starts one spine width from the outline.
+    pub const SPINE_EDGE_GAP: i64 = 2000;
+    /// Between the spine channel and the ring's bottom plates.
+    pub const SPINE_MARGIN: i64 = 1000;
+    /// Between the ring's capm and the outline, top and bottom.
+    pub const EDGE_MARGIN: i64 = 1500;
+    /// Met3 below each plate that holds its via2, beyond the capm.
+    pub const TAB: i64 = 500;
+    /// Added to capm.8 between the capm edge and the via2 cuts.
+    pub const VIA2_MARGIN: i64 = 50;
+    pub const TRACK_WIDTH: i64 = 200;
+    pub const TRACK_PITCH: i64 = 500;
+    /// Centre of the shared bottom net's track below the capm edge.
+    pub const SHARED_TRACK_DROP: i64 = 1000;
+    /// Added to the tab and capm.11 in the least gap between plates, which
+    /// rounds it to 2 um and keeps the shared track 0.9 um clear of the row below.
+    pub const GAP_MARGIN: i64 = 160;
+    pub const STRAP_WIDTH: i64 = 2000;
+    /// Plate edge to strap edge, the least that a plate leaves beside its straps.
+    pub const STRAP_EDGE_MARGIN: i64 = 1000;
+    pub const BRIDGE_WIDTH: i64 = 2000;
+    /// The ring's met3 bridges stop this short of the capm edge, inside the plate's capm.3 margin.
+    pub const BRIDGE_MET3_INSET: i64 = 100;
+    /// The ring's met4 bridges run this far onto the top plates.
+    pub const BRIDGE_MET4_OVERLAP: i64 = 100;
+    pub const SHIELD_WIDTH: i64 = 1000;
+    pub const VIA3_PITCH: i64 = 500;
+    /// Added to the via4 landing and via3.2 where the top-plate cuts keep clear of a strap's via4.
+    pub const MIMCC_VIA4_MARGIN: i64 = 60;
+    /// Largest plate that the routing was drawn for.
+    pub const PLATE_MAX: i64 = 100_000;
+}

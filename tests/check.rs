@@ -103,7 +103,7 @@ fn draw(name: &str, d: &Drawing) -> PathBuf {
             }
         }
     }
-    let bytes = tumbl::gds::to_bytes(&Library { cells: vec![top] }).unwrap();
+    let bytes = tumbl::io::gds::to_bytes(&Library { cells: vec![top] }).unwrap();
     let path = std::env::temp_dir().join(format!("tumbl-check-{}-{name}.gds", std::process::id()));
     std::fs::write(&path, bytes).unwrap();
     path
@@ -256,6 +256,21 @@ fn placement_against_the_pattern() {
 }
 
 #[test]
+fn swapped_dac_units_fail_the_pair_centroid() {
+    // via3 over capm joins the top plate alone, so every unit keeps its own
+    // bottom net and P0 and P1 can be told apart; the group centroids stay put
+    let pattern: &[&str] = &["P0 A A P1", "N1 B B N0"];
+    let swapped: &[&str] = &["P1 A A P0", "N1 B B N0"];
+    let expected = spec(pattern, &format!("{GROUPS}{INDEXED}"));
+    let clean = judge_against("swap_clean", &Drawing { pattern, ..Default::default() }, &expected);
+    let moved = judge_against("swap_p", &Drawing { pattern: swapped, ..Default::default() }, &expected);
+    assert_eq!(moved.groups, clean.groups);
+    assert!(!fails_with(&clean, "of pair P0/N0"), "{}", clean.text());
+    assert!(fails_with(&moved, "of pair P0/N0 exceeds"), "{}", moved.text());
+    assert!(fails_with(&moved, "of pair P1/N1 exceeds"), "{}", moved.text());
+}
+
+#[test]
 fn missing_empty_and_garbled_layouts_fail() {
     let dir = std::env::temp_dir().join(format!("tumbl-check-bad-{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
@@ -271,6 +286,21 @@ fn missing_empty_and_garbled_layouts_fail() {
     bytes.truncate(bytes.len() / 2);
     std::fs::write(&garbled, &bytes).unwrap();
     assert!(check_gds(&garbled, &spec).is_err());
+
+    // a layer that the kit does not have is refused, not passed over
+    let mut lib = gds21::GdsLibrary::new("odd");
+    let mut cell = gds21::GdsStruct::new("odd");
+    let corners = [(0, 0), (100, 0), (100, 100), (0, 100), (0, 0)].map(|(x, y)| gds21::GdsPoint::new(x, y));
+    cell.elems.push(gds21::GdsElement::GdsBoundary(gds21::GdsBoundary {
+        layer: 200,
+        datatype: 0,
+        xy: corners.to_vec(),
+        ..Default::default()
+    }));
+    lib.structs.push(cell);
+    let odd = dir.join("odd.gds");
+    lib.save(&odd).unwrap();
+    assert!(check_gds(&odd, &spec).unwrap_err().contains("GDS layer 200/0 is not a layer of the kit"));
 
     let text = dir.join("text.gds");
     std::fs::write(&text, b"cell = \"not a layout\"\n").unwrap();

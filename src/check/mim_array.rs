@@ -1,161 +1,28 @@
-//! Geometry checks of a written GDS: net tracing from labels, centroid
-//! coincidence of unit groups and point-symmetric pairs, and the dummy ring.
+//! The MiM array's check: centroid coincidence of unit groups and
+//! point-symmetric pairs, the dummy ring and the placement against the pattern.
 
-use std::collections::{BTreeMap, HashMap};
+use std::collections::BTreeMap;
 
+use crate::check::trace::Nets;
 use crate::desc::MimArray;
-use crate::gds::Flat;
 use crate::geom::{Point, Rect};
+use crate::io::gds_read::read_flat;
 use crate::tech::Layer;
+
+/// A group and, for an indexed group, the unit's index.
+type Place = (usize, Option<usize>);
 
 /// Largest distance of a group's or a pair's centroid from the array centre.
 pub const CENTROID_LIMIT_NM: f64 = 5.0;
 
-struct Index {
-    bucket: i64,
-    cells: HashMap<(i64, i64), Vec<usize>>,
-}
-
-impl Index {
-    fn new(rects: &[(usize, Rect)]) -> Index {
-        let mut index = Index { bucket: 4000, cells: HashMap::new() };
-        for (id, r) in rects {
-            for key in index.keys(r) {
-                index.cells.entry(key).or_default().push(*id);
-            }
-        }
-        index
+/// Every capm rectangle with the nets of its two plates.
+pub fn units(nets: &mut Nets) -> Vec<UnitNets> {
+    let mut units = Vec::new();
+    for (id, rect) in nets.pieces(Layer::Capm) {
+        let bottom = nets.containing(Layer::Met3, &rect).first().copied().and_then(|p| nets.name(p));
+        units.push(UnitNets { rect, top: nets.name(id), bottom });
     }
-
-    fn keys(&self, r: &Rect) -> Vec<(i64, i64)> {
-        let b = self.bucket;
-        let mut keys = Vec::new();
-        for i in r.x0.div_euclid(b)..=r.x1.div_euclid(b) {
-            for j in r.y0.div_euclid(b)..=r.y1.div_euclid(b) {
-                keys.push((i, j));
-            }
-        }
-        keys
-    }
-
-    fn near(&self, r: &Rect) -> Vec<usize> {
-        let mut found: Vec<usize> = self.keys(r).iter().filter_map(|k| self.cells.get(k)).flatten().copied().collect();
-        found.sort();
-        found.dedup();
-        found
-    }
-}
-
-struct Sets(Vec<usize>);
-
-impl Sets {
-    fn find(&mut self, mut a: usize) -> usize {
-        while self.0[a] != a {
-            self.0[a] = self.0[self.0[a]];
-            a = self.0[a];
-        }
-        a
-    }
-
-    fn join(&mut self, a: usize, b: usize) {
-        let (ra, rb) = (self.find(a), self.find(b));
-        if ra != rb {
-            self.0[ra] = rb;
-        }
-    }
-}
-
-const CONDUCTORS: [Layer; 5] = [Layer::Met2, Layer::Met3, Layer::Capm, Layer::Met4, Layer::Met5];
-
-/// Conductor shapes joined through their cuts, with the label of each piece.
-pub struct Nets {
-    shapes: Vec<(Layer, Rect)>,
-    sets: Sets,
-    indexes: HashMap<Layer, Index>,
-    names: HashMap<usize, String>,
-}
-
-impl Nets {
-    pub fn trace(flat: &Flat) -> Result<Nets, String> {
-        let shapes: Vec<(Layer, Rect)> =
-            flat.shapes.iter().filter(|s| CONDUCTORS.contains(&s.layer)).map(|s| (s.layer, s.rect)).collect();
-        let mut indexes = HashMap::new();
-        for layer in CONDUCTORS {
-            let on_layer: Vec<(usize, Rect)> =
-                shapes.iter().enumerate().filter(|(_, s)| s.0 == layer).map(|(i, s)| (i, s.1)).collect();
-            indexes.insert(layer, Index::new(&on_layer));
-        }
-        let mut nets = Nets { sets: Sets((0..shapes.len()).collect()), shapes, indexes, names: HashMap::new() };
-
-        for i in 0..nets.shapes.len() {
-            let (layer, rect) = nets.shapes[i];
-            for j in nets.indexes[&layer].near(&rect) {
-                if j != i && rect.touches(&nets.shapes[j].1) {
-                    nets.sets.join(i, j);
-                }
-            }
-        }
-
-        for cut in flat.shapes.iter().filter(|s| matches!(s.layer, Layer::Via2 | Layer::Via3 | Layer::Via4)) {
-            let (below, above) = match cut.layer {
-                Layer::Via2 => (Layer::Met2, Layer::Met3),
-                Layer::Via3 if !nets.overlapping(Layer::Capm, &cut.rect).is_empty() => (Layer::Capm, Layer::Met4),
-                Layer::Via3 => (Layer::Met3, Layer::Met4),
-                _ => (Layer::Met4, Layer::Met5),
-            };
-            let mut joined = nets.overlapping(below, &cut.rect);
-            joined.extend(nets.overlapping(above, &cut.rect));
-            for pair in joined.windows(2) {
-                nets.sets.join(pair[0], pair[1]);
-            }
-        }
-
-        for text in &flat.texts {
-            let spot = Rect::new(text.at.x, text.at.y, text.at.x, text.at.y);
-            let under: Vec<usize> = nets.indexes[&text.layer]
-                .near(&spot)
-                .into_iter()
-                .filter(|i| nets.shapes[*i].1.contains_point(text.at))
-                .collect();
-            let Some(first) = under.first() else {
-                return Err(format!("label {} at ({}, {}) nm lies on no {:?}", text.text, text.at.x, text.at.y, text.layer));
-            };
-            let root = nets.sets.find(*first);
-            if let Some(other) = nets.names.get(&root) {
-                if *other != text.text {
-                    return Err(format!("labels {other} and {} name one piece of metal", text.text));
-                }
-            }
-            nets.names.insert(root, text.text.clone());
-        }
-        Ok(nets)
-    }
-
-    fn overlapping(&self, layer: Layer, rect: &Rect) -> Vec<usize> {
-        self.indexes[&layer].near(rect).into_iter().filter(|i| self.shapes[*i].1.overlaps(rect)).collect()
-    }
-
-    /// Name of the net of shape `id`, if a label reaches it.
-    fn name(&mut self, id: usize) -> Option<String> {
-        let root = self.sets.find(id);
-        self.names.get(&root).cloned()
-    }
-
-    /// Every capm rectangle with the nets of its two plates.
-    pub fn units(&mut self) -> Vec<UnitNets> {
-        let capm: Vec<usize> = (0..self.shapes.len()).filter(|i| self.shapes[*i].0 == Layer::Capm).collect();
-        let mut units = Vec::new();
-        for id in capm {
-            let rect = self.shapes[id].1;
-            let plate = self.indexes[&Layer::Met3]
-                .near(&rect)
-                .into_iter()
-                .find(|i| self.shapes[*i].1.contains(&rect));
-            let bottom = plate.and_then(|p| self.name(p));
-            units.push(UnitNets { rect, top: self.name(id), bottom });
-        }
-        units
-    }
+    units
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -174,7 +41,7 @@ pub struct ArraySpec {
     pub plate: i64,
     /// Group and index that each position must hold, rows from the bottom and
     /// the ring included; `None` is a dummy.
-    pub expected: Vec<Vec<Option<(usize, Option<usize>)>>>,
+    pub expected: Vec<Vec<Option<Place>>>,
 }
 
 #[derive(Clone, Debug)]
@@ -203,13 +70,12 @@ impl ArraySpec {
                 mirror,
             });
         }
-        let plate = crate::geom::um_to_nm(d.unit.plate_um)
-            .ok_or_else(|| format!("unit.plate_um: {} is not on the 5 nm grid", d.unit.plate_um))?;
+        let plate = d.plate()?;
         let expected = expected_positions(&d.pattern, &groups)?;
         Ok(ArraySpec { groups, dummy: d.dummy.net.clone(), plate, expected })
     }
 
-    fn slot_name(&self, slot: Option<(usize, Option<usize>)>) -> String {
+    fn slot_name(&self, slot: Option<Place>) -> String {
         match slot {
             None => format!("a dummy on {}", self.dummy),
             Some((g, Some(i))) => format!("{}{i}", self.groups[g].token),
@@ -220,7 +86,7 @@ impl ArraySpec {
 
 /// Reads the pattern apart from the tiler, so that a fault in the tiler's
 /// reading cannot hide from the comparison.
-fn expected_positions(pattern: &[String], groups: &[GroupSpec]) -> Result<Vec<Vec<Option<(usize, Option<usize>)>>>, String> {
+fn expected_positions(pattern: &[String], groups: &[GroupSpec]) -> Result<Vec<Vec<Option<Place>>>, String> {
     let rows: Vec<Vec<&str>> = pattern.iter().map(|r| r.split_whitespace().collect()).collect();
     let width = rows.first().map_or(0, |r| r.len());
     if width == 0 || rows.iter().any(|r| r.len() != width) {
@@ -327,7 +193,7 @@ fn lines(mut values: Vec<i64>, reach: i64) -> Vec<i64> {
     starts
 }
 
-fn classify(unit: &UnitNets, spec: &ArraySpec) -> Option<(usize, Option<usize>)> {
+fn classify(unit: &UnitNets, spec: &ArraySpec) -> Option<Place> {
     let top = unit.top.as_deref()?;
     let bottom = unit.bottom.as_deref()?;
     let g = spec.groups.iter().position(|g| g.top == top)?;
@@ -353,65 +219,72 @@ fn describe(unit: &UnitNets) -> String {
     )
 }
 
-/// Judges a traced array against its groups. Offsets use doubled
-/// coordinates so that half-nanometre centres stay exact.
-pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
-    let mut report = ArrayReport::default();
-    if units.is_empty() {
-        report.failures.push("no MiM units (capm) in the layout".into());
-        return report;
-    }
-    let bbox = units.iter().map(|u| u.rect).reduce(|a, b| a.union(&b)).expect("units exist");
-    let c2 = bbox.center2();
-    report.center = (c2.x as f64 / 2.0, c2.y as f64 / 2.0);
+/// Units by grid position, columns from the left and rows from the bottom.
+struct Positions {
+    at: BTreeMap<(usize, usize), Vec<usize>>,
+    cols: usize,
+    rows: usize,
+}
 
-    // grid positions and the ring; centres closer than half a unit share a column or row
+impl Positions {
+    fn is_ring(&self, col: usize, row: usize) -> bool {
+        col == 0 || row == 0 || col + 1 == self.cols || row + 1 == self.rows
+    }
+}
+
+fn at_um(unit: &UnitNets) -> String {
+    let c = unit.rect.center2();
+    format!("({:.3}, {:.3}) um", c.x as f64 / 2000.0, c.y as f64 / 2000.0)
+}
+
+/// Centres closer than the smallest unit side share a column or row.
+fn positions(units: &[UnitNets]) -> Positions {
     let reach = units.iter().map(|u| u.rect.width().min(u.rect.height())).min().expect("units exist");
     let xs = lines(units.iter().map(|u| u.rect.center2().x).collect(), reach);
     let ys = lines(units.iter().map(|u| u.rect.center2().y).collect(), reach);
-    report.cols = xs.len();
-    report.rows = ys.len();
     let line_of = |starts: &[i64], v: i64| starts.iter().rposition(|s| *s <= v).expect("every centre has its line");
     let mut at: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
     for (i, u) in units.iter().enumerate() {
         let p = u.rect.center2();
         at.entry((line_of(&xs, p.x), line_of(&ys, p.y))).or_default().push(i);
     }
-    let (cols, rows) = (report.cols, report.rows);
-    let is_ring = |col: usize, row: usize| col == 0 || row == 0 || col + 1 == cols || row + 1 == rows;
-    if report.cols < 3 || report.rows < 3 {
-        report.failures.push(format!("{} x {} positions leave no room for a dummy ring", report.cols, report.rows));
+    Positions { at, cols: xs.len(), rows: ys.len() }
+}
+
+/// The grid's size, every plate's size, one unit at each position and a dummy all round.
+fn check_grid(report: &mut ArrayReport, units: &[UnitNets], grid: &Positions, spec: &ArraySpec) {
+    if grid.cols < 3 || grid.rows < 3 {
+        report.failures.push(format!("{} x {} positions leave no room for a dummy ring", grid.cols, grid.rows));
     }
     let (want_rows, want_cols) = (spec.expected.len(), spec.expected.first().map_or(0, |r| r.len()));
-    if (report.cols, report.rows) != (want_cols, want_rows) {
+    if (grid.cols, grid.rows) != (want_cols, want_rows) {
         report.failures.push(format!(
             "the layout has {} x {} positions, the description {want_cols} x {want_rows}",
-            report.cols, report.rows
+            grid.cols, grid.rows
         ));
     }
     for u in units {
         if (u.rect.width(), u.rect.height()) != (spec.plate, spec.plate) {
             report.failures.push(format!(
-                "unit at ({:.3}, {:.3}) um is {:.3} x {:.3} um, the description gives {:.3} um",
-                u.rect.center2().x as f64 / 2000.0,
-                u.rect.center2().y as f64 / 2000.0,
+                "unit at {} is {:.3} x {:.3} um, the description gives {:.3} um",
+                at_um(u),
                 u.rect.width() as f64 / 1000.0,
                 u.rect.height() as f64 / 1000.0,
                 spec.plate as f64 / 1000.0
             ));
         }
     }
-    for col in 0..report.cols {
-        for row in 0..report.rows {
-            let held = at.get(&(col, row)).map_or(0, |v| v.len());
+    for col in 0..grid.cols {
+        for row in 0..grid.rows {
+            let held = grid.at.get(&(col, row)).map_or(0, |v| v.len());
             if held != 1 {
                 report.failures.push(format!("grid position ({col}, {row}) holds {held} units"));
             }
-            if !is_ring(col, row) || held != 1 {
+            if !grid.is_ring(col, row) || held != 1 {
                 continue;
             }
             report.ring += 1;
-            let unit = &units[at[&(col, row)][0]];
+            let unit = &units[grid.at[&(col, row)][0]];
             if !is_dummy(unit, spec) {
                 report.failures.push(format!(
                     "ring position ({col}, {row}) holds a unit on {}, not a dummy on {}",
@@ -421,55 +294,61 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
             }
         }
     }
+}
 
-    // sort the active units into groups
-    let mut members: Vec<Vec<(usize, Option<usize>)>> = vec![Vec::new(); spec.groups.len()];
+/// The active units of each group, with their indices.
+fn members(report: &mut ArrayReport, units: &[UnitNets], spec: &ArraySpec) -> Vec<Vec<Place>> {
+    let mut members: Vec<Vec<Place>> = vec![Vec::new(); spec.groups.len()];
     for (i, u) in units.iter().enumerate() {
         if is_dummy(u, spec) {
             continue;
         }
         match classify(u, spec) {
             Some((g, index)) => members[g].push((i, index)),
-            None => report.failures.push(format!(
-                "unit at ({:.3}, {:.3}) um on {} belongs to no group",
-                u.rect.center2().x as f64 / 2000.0,
-                u.rect.center2().y as f64 / 2000.0,
-                describe(u)
-            )),
+            None => report.failures.push(format!("unit at {} on {} belongs to no group", at_um(u), describe(u))),
         }
     }
+    members
+}
 
-    // every inner position against the pattern
-    if (report.cols, report.rows) == (want_cols, want_rows) {
-        for ((col, row), held) in &at {
-            let [one] = held.as_slice() else { continue };
-            if is_ring(*col, *row) {
-                continue;
-            }
-            let unit = &units[*one];
-            let dummy = is_dummy(unit, spec);
-            let actual = if dummy { None } else { classify(unit, spec) };
-            let expected = spec.expected[*row][*col];
-            // a unit that belongs to no group is reported once, above
-            if actual != expected && (actual.is_some() || dummy) {
-                report.failures.push(format!(
-                    "position ({col}, {row}) holds {}, the pattern gives {}",
-                    spec.slot_name(actual),
-                    spec.slot_name(expected)
-                ));
-            }
+/// Every inner position against the pattern.
+fn check_pattern(report: &mut ArrayReport, units: &[UnitNets], grid: &Positions, spec: &ArraySpec) {
+    if (grid.rows, grid.cols) != (spec.expected.len(), spec.expected.first().map_or(0, |r| r.len())) {
+        return;
+    }
+    for ((col, row), held) in &grid.at {
+        let [one] = held.as_slice() else { continue };
+        if grid.is_ring(*col, *row) {
+            continue;
+        }
+        let unit = &units[*one];
+        let dummy = is_dummy(unit, spec);
+        let actual = if dummy { None } else { classify(unit, spec) };
+        let expected = spec.expected[*row][*col];
+        // a unit that belongs to no group is reported once, by members
+        if actual != expected && (actual.is_some() || dummy) {
+            report.failures.push(format!(
+                "position ({col}, {row}) holds {}, the pattern gives {}",
+                spec.slot_name(actual),
+                spec.slot_name(expected)
+            ));
         }
     }
+}
 
-    let consider = |report: &mut ArrayReport, offset: f64, place: String| {
-        if offset > report.worst.0 || report.worst.1.is_empty() {
-            report.worst = (offset, place.clone());
+impl ArrayReport {
+    fn consider(&mut self, offset: f64, place: String) {
+        if offset > self.worst.0 || self.worst.1.is_empty() {
+            self.worst = (offset, place.clone());
         }
         if offset > CENTROID_LIMIT_NM {
-            report.failures.push(format!("centroid offset {offset:.1} nm of {place} exceeds {CENTROID_LIMIT_NM} nm"));
+            self.failures.push(format!("centroid offset {offset:.1} nm of {place} exceeds {CENTROID_LIMIT_NM} nm"));
         }
-    };
+    }
+}
 
+/// Each group's centroid against the centre, and the spread of consecutive indices.
+fn check_groups(report: &mut ArrayReport, units: &[UnitNets], members: &[Vec<Place>], spec: &ArraySpec, c2: Point) {
     for (g, group) in spec.groups.iter().enumerate() {
         let list = &members[g];
         if list.is_empty() {
@@ -482,7 +361,7 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
         let dx = (sx as f64 / n - c2.x as f64) / 2.0;
         let dy = (sy as f64 / n - c2.y as f64) / 2.0;
         let result = GroupResult { token: group.token.clone(), units: list.len(), dx, dy };
-        consider(&mut report, result.offset(), format!("group {}", group.token));
+        report.consider(result.offset(), format!("group {}", group.token));
         report.groups.push(result);
         if group.indexed {
             let mut indexed: Vec<(usize, Point)> =
@@ -501,8 +380,10 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
             }
         }
     }
+}
 
-    // point-symmetric pairs
+/// Each unit and its partner through the centre: of the same index, or the nearest of a shared group.
+fn check_pairs(report: &mut ArrayReport, units: &[UnitNets], members: &[Vec<Place>], spec: &ArraySpec, c2: Point) {
     for (g, group) in spec.groups.iter().enumerate() {
         let mirror = &spec.groups[group.mirror];
         for (i, index) in &members[g] {
@@ -526,17 +407,39 @@ pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
             if offset > report.worst_pair.0 || report.worst_pair.1.is_empty() {
                 report.worst_pair = (offset, name.clone());
             }
-            consider(&mut report, offset, name);
+            report.consider(offset, name);
         }
     }
+}
+
+/// Judges a traced array against its groups. Offsets use doubled
+/// coordinates so that half-nanometre centres stay exact.
+pub fn check_units(units: &[UnitNets], spec: &ArraySpec) -> ArrayReport {
+    let mut report = ArrayReport::default();
+    if units.is_empty() {
+        report.failures.push("no MiM units (capm) in the layout".into());
+        return report;
+    }
+    let bbox = units.iter().map(|u| u.rect).reduce(|a, b| a.union(&b)).expect("units exist");
+    let c2 = bbox.center2();
+    report.center = (c2.x as f64 / 2.0, c2.y as f64 / 2.0);
+
+    let grid = positions(units);
+    report.cols = grid.cols;
+    report.rows = grid.rows;
+    check_grid(&mut report, units, &grid, spec);
+    let members = members(&mut report, units, spec);
+    check_pattern(&mut report, units, &grid, spec);
+    check_groups(&mut report, units, &members, spec, c2);
+    check_pairs(&mut report, units, &members, spec, c2);
     report
 }
 
 /// Reads the GDS, traces its nets and judges the array.
 pub fn check_gds(path: &std::path::Path, spec: &ArraySpec) -> Result<ArrayReport, String> {
-    let flat = crate::gds::read_flat(path)?;
+    let flat = read_flat(path)?;
     let mut nets = Nets::trace(&flat).map_err(|e| format!("{}: {e}", path.display()))?;
-    let units = nets.units();
+    let units = units(&mut nets);
     if units.is_empty() {
         return Err(format!("{}: no MiM units (capm) in cell {}", path.display(), flat.top));
     }

@@ -1,5 +1,7 @@
 //! LEF abstracts through lef21.
 
+use std::collections::{BTreeMap, HashMap};
+
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,
@@ -17,12 +19,9 @@ fn rect(r: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
 }
 
-fn on_layer(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
-    LefLayerGeometries {
-        layer_name: layer.lef_name().to_string(),
-        geometries: rects.iter().map(rect).collect(),
-        ..Default::default()
-    }
+fn on_layer(layer: Layer, rects: &[Rect]) -> Result<LefLayerGeometries, String> {
+    let name = layer.lef_name().ok_or_else(|| format!("{layer:?} has no layer in the technology LEF"))?;
+    Ok(LefLayerGeometries { layer_name: name.to_string(), geometries: rects.iter().map(rect).collect(), ..Default::default() })
 }
 
 /// The abstract of the top cell: its pins, and every routing layer it draws
@@ -34,18 +33,20 @@ pub fn to_string(lib: &Library, outline: &Rect, ground: &[&str], generated_by: &
     mac.origin = Some(LefPoint::new(dec(-outline.x0), dec(-outline.y0)));
     mac.size = Some((dec(outline.width()), dec(outline.height())));
 
-    let mut names: Vec<&str> = top.pins.iter().map(|p| p.net.as_str()).collect();
-    names.dedup();
-    let mut seen = std::collections::HashSet::new();
-    names.retain(|n| seen.insert(*n));
-    for name in names {
-        let mut layers: Vec<LefLayerGeometries> = Vec::new();
-        for layer in Layer::ALL {
-            let rects: Vec<Rect> =
-                top.pins.iter().filter(|p| p.net == name && p.layer == layer).map(|p| p.rect).collect();
-            if !rects.is_empty() {
-                layers.push(on_layer(layer, &rects));
-            }
+    // pins in the order of their first shape, each with its shapes by layer
+    let mut order: Vec<&str> = Vec::new();
+    let mut shapes: HashMap<&str, BTreeMap<Layer, Vec<Rect>>> = HashMap::new();
+    for pin in &top.pins {
+        let by_layer = shapes.entry(pin.net.as_str()).or_insert_with(|| {
+            order.push(pin.net.as_str());
+            BTreeMap::new()
+        });
+        by_layer.entry(pin.layer).or_default().push(pin.rect);
+    }
+    for name in order {
+        let mut layers = Vec::new();
+        for (layer, rects) in &shapes[name] {
+            layers.push(on_layer(*layer, rects)?);
         }
         let mut pin = LefPin { name: name.to_string(), ..Default::default() };
         pin.direction = Some(LefPinDirection::Inout);
@@ -55,12 +56,9 @@ pub fn to_string(lib: &Library, outline: &Rect, ground: &[&str], generated_by: &
     }
 
     // blockages cover each drawn layer but its pins, so a router can reach them
-    let drawn = lib.flatten();
-    for layer in Layer::ALL.into_iter().filter(|l| l.is_metal()) {
-        if drawn.iter().any(|s| s.layer == layer) {
-            let pins: Vec<Rect> = top.pins.iter().filter(|p| p.layer == layer).map(|p| p.rect).collect();
-            mac.obs.push(on_layer(layer, &subtract(outline, &pins)));
-        }
+    for layer in lib.layers_of(&top.name).into_iter().filter(|l| l.is_metal()) {
+        let pins: Vec<Rect> = top.pins.iter().filter(|p| p.layer == layer).map(|p| p.rect).collect();
+        mac.obs.push(on_layer(layer, &subtract(outline, &pins))?);
     }
 
     let mut lef = LefLibrary::new();

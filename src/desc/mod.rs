@@ -1,52 +1,8 @@
-//! Cell descriptions in TOML.
+//! Cell descriptions in TOML, one file for each primitive.
 
-use serde::Deserialize;
+pub mod mim_array;
 
-#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
-#[serde(rename_all = "lowercase")]
-pub enum Side {
-    Left,
-    Right,
-}
-
-#[derive(Clone, Debug, Deserialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct Unit {
-    pub plate_um: f64,
-    pub pitch_um: f64,
-}
-
-#[derive(Clone, Debug, Deserialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct Dummy {
-    pub net: String,
-}
-
-/// Units that share a top plate net. An indexed group gives each unit its own
-/// bottom plate net, the bottom name followed by the unit's index.
-#[derive(Clone, Debug, Deserialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct Group {
-    pub token: String,
-    pub top: String,
-    pub bottom: String,
-    #[serde(default)]
-    pub indexed: bool,
-    pub side: Side,
-    pub mirror: String,
-}
-
-#[derive(Clone, Debug, Deserialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct MimArray {
-    pub cell: String,
-    pub primitive: String,
-    pub pattern: Vec<String>,
-    pub unit: Unit,
-    pub dummy: Dummy,
-    #[serde(rename = "group")]
-    pub groups: Vec<Group>,
-}
+pub use mim_array::{Dummy, Group, MimArray, Side, Unit};
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Description {
@@ -61,7 +17,7 @@ impl Description {
     }
 }
 
-/// Primitives that a description may name, with those not built yet.
+/// Primitives that a description may name.
 const BUILT: &[&str] = &["mim_array"];
 
 pub fn parse(text: &str, source: &str) -> Result<Description, String> {
@@ -73,7 +29,10 @@ pub fn parse(text: &str, source: &str) -> Result<Description, String> {
     };
     let description = match primitive.as_str() {
         "mim_array" => {
-            Description::MimArray(toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?)
+            let array: MimArray =
+                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+            array.validate().map_err(|e| format!("{source}: {e}"))?;
+            Description::MimArray(array)
         }
         other => {
             return Err(format!("{source}: primitive: unknown primitive '{other}', expected one of {}", BUILT.join(", ")))

@@ -1,0 +1,112 @@
+//! The MiM unit array's description.
+
+use serde::Deserialize;
+
+use crate::geom::um_to_nm;
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Side {
+    Left,
+    Right,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Unit {
+    pub plate_um: f64,
+    pub pitch_um: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Dummy {
+    pub net: String,
+}
+
+/// Units that share a top plate net. An indexed group gives each unit its own
+/// bottom plate net, the bottom name followed by the unit's index.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Group {
+    pub token: String,
+    pub top: String,
+    pub bottom: String,
+    #[serde(default)]
+    pub indexed: bool,
+    pub side: Side,
+    pub mirror: String,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MimArray {
+    pub cell: String,
+    pub primitive: String,
+    pub pattern: Vec<String>,
+    pub unit: Unit,
+    pub dummy: Dummy,
+    #[serde(rename = "group")]
+    pub groups: Vec<Group>,
+}
+
+impl MimArray {
+    /// Plate side in nm.
+    pub fn plate(&self) -> Result<i64, String> {
+        positive_nm("unit.plate_um", self.unit.plate_um)
+    }
+
+    /// Unit pitch in nm.
+    pub fn pitch(&self) -> Result<i64, String> {
+        positive_nm("unit.pitch_um", self.unit.pitch_um)
+    }
+
+    /// Tokens, net names and mirror partners, which every reader of the array relies on.
+    pub fn validate(&self) -> Result<(), String> {
+        self.plate()?;
+        self.pitch()?;
+        if self.groups.is_empty() {
+            return Err("group: no groups".into());
+        }
+        let mut nets: Vec<&str> = vec![self.dummy.net.as_str()];
+        for (i, g) in self.groups.iter().enumerate() {
+            let key = format!("group[{i}]");
+            if g.token.is_empty() || !g.token.chars().all(|c| c.is_ascii_alphabetic()) {
+                return Err(format!("{key}.token: '{}' must be letters only", g.token));
+            }
+            if self.groups.iter().filter(|o| o.token == g.token).count() > 1 {
+                return Err(format!("{key}.token: '{}' is used by two groups", g.token));
+            }
+            let mirror = self
+                .groups
+                .iter()
+                .find(|o| o.token == g.mirror)
+                .ok_or_else(|| format!("{key}.mirror: '{}' names no group", g.mirror))?;
+            if mirror.mirror != g.token || mirror.indexed != g.indexed || mirror.side == g.side {
+                return Err(format!(
+                    "{key}.mirror: '{}' must mirror '{}' back, be indexed alike and leave on the other side",
+                    g.mirror, g.token
+                ));
+            }
+            for net in [g.top.as_str(), g.bottom.as_str()] {
+                if net.is_empty() || !net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                    return Err(format!("{key}: '{net}' is not a plain net name"));
+                }
+            }
+            nets.push(&g.top);
+            if !g.indexed {
+                nets.push(&g.bottom);
+            }
+        }
+        let mut sorted = nets.clone();
+        sorted.sort();
+        if let Some(w) = sorted.windows(2).find(|w| w[0] == w[1]) {
+            return Err(format!("group: net {} is named twice", w[0]));
+        }
+        Ok(())
+    }
+}
+
+fn positive_nm(key: &str, um: f64) -> Result<i64, String> {
+    um_to_nm(um).filter(|v| *v > 0).ok_or_else(|| format!("{key}: {um} is not a positive size on the 5 nm grid"))
+}

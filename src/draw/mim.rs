@@ -1,0 +1,34 @@
+//! One cap_mim_m3_1 unit: capm, its met3 bottom plate and met4 top plate, and the top-plate contact.
+
+use crate::draw::via::fill;
+use crate::geom::Rect;
+use crate::layout::Cell;
+use crate::tech::mim_array::VIA3_PITCH;
+use crate::tech::{Layer, CAPM_MET3_ENCLOSURE, CAPM_VIA3_ENCLOSURE, VIA3};
+
+/// Met3 outline of a unit's bottom plate about its centre, with `tab` more below the capm.
+pub fn bottom_plate(plate: i64, tab: i64) -> Rect {
+    let half = plate / 2 + CAPM_MET3_ENCLOSURE;
+    Rect::new(-half, -(plate / 2 + tab), half, half)
+}
+
+/// The capm and the two plates of a unit centred on the origin.
+pub fn plates(name: &str, plate: i64, tab: i64) -> Cell {
+    let mut cell = Cell::new(name);
+    cell.add(Layer::Capm, Rect::centered(0, 0, plate, plate));
+    cell.add(Layer::Met3, bottom_plate(plate, tab));
+    cell.add(Layer::Met4, Rect::centered(0, 0, plate, plate));
+    cell
+}
+
+/// The via3 cuts of the top-plate contact, clear of every rectangle in `keepout`.
+pub fn top_contact(name: &str, plate: i64, keepout: &[Rect]) -> Cell {
+    let mut cell = Cell::new(name);
+    let room = Rect::centered(0, 0, plate, plate).grow(-CAPM_VIA3_ENCLOSURE);
+    for cut in fill(&VIA3, &room, VIA3_PITCH) {
+        if keepout.iter().all(|k| !k.touches(&cut)) {
+            cell.add(Layer::Via3, cut);
+        }
+    }
+    cell
+}
