@@ -3,7 +3,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
 ARRAYS := dac_caparray
 CONFIG := signoff/dac.toml
 
-.PHONY: all tumbl views update-views check-geometry signoff test lock bench-compile clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile clean
 
 all: views signoff
 
@@ -24,6 +26,24 @@ check-geometry: views
 	  echo "== $$cell"; $(TUMBL) check cells/$$cell.toml build/gds/$$cell.gds || exit 1; \
 	done
 
+# a plain Magic read of each written GDS, as an integrator makes it, against the schematic
+check-magic: views
+	@for cell in $(CELLS); do \
+	  echo "== $$cell"; rm -rf build/magic/$$cell && mkdir -p build/magic/$$cell && \
+	  (cd build/magic/$$cell && GDS=../../gds/$$cell.gds CELL=$$cell OUT=$$cell.spice \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/magic_extract.tcl > magic.out 2>&1) && \
+	  python3 scripts/match_devices.py netlist/$$cell.spice build/magic/$$cell/$$cell.spice || exit 1; \
+	done
+
+# OpenROAD's macro placer on each written LEF, which warns of pins off the track grid
+check-openroad: views
+	@for cell in $(CELLS); do \
+	  echo "== $$cell"; python3 scripts/place_macro.py build/lef/$$cell.lef $$cell || exit 1; \
+	done
+
+check-python:
+	PYTHONPATH=. python3 -m unittest discover -s tests/python -v
+
 # only a last line of SIGNOFF PASS is signed off; OPEN is what the pending list allows
 signoff: views
 	@mkdir -p build
@@ -32,7 +52,10 @@ signoff: views
 
 test: tumbl
 	cargo test --release --locked
+	$(MAKE) check-python
 	$(MAKE) check-geometry
+	$(MAKE) check-magic
+	$(MAKE) check-openroad
 	$(MAKE) signoff
 
 lock:

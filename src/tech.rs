@@ -174,6 +174,12 @@ impl Layer {
             _ => None,
         }
     }
+
+    /// The first track of a routing layer at or after `at`.
+    pub fn track_from(&self, at: i64) -> Option<i64> {
+        let (_, offset, pitch) = self.tracks()?;
+        Some(offset + (at - offset).div_euclid(pitch) * pitch + if (at - offset).rem_euclid(pitch) == 0 { 0 } else { pitch })
+    }
 }
 
 /// A cut, the layers it joins and its size rules.
@@ -307,13 +313,15 @@ pub const CAPM_FOREIGN_MET3_SPACE: i64 = 1340;
 
 /// Drawing sizes of the MiM array generator, chosen above the rules.
 pub mod mim_array {
-    pub const PIN_LENGTH: i64 = 1000;
+    /// Three met2 pitches, so that a pin at either edge is centred on a met2 track.
+    pub const PIN_LENGTH: i64 = 1380;
     pub const SPINE_WIDTH: i64 = 2000;
-    pub const SPINE_PITCH: i64 = 3000;
-    /// The first spine starts one spine width from the outline.
+    /// Three met4 pitches, so that every met4 spine is centred on a track.
+    pub const SPINE_PITCH: i64 = 2760;
+    /// Least gap between the outline and the first spine.
     pub const SPINE_EDGE_GAP: i64 = 2000;
-    /// Between the spine channel and the ring's bottom plates.
-    pub const SPINE_MARGIN: i64 = 1000;
+    /// Between the last spine and the ring's bottom plates.
+    pub const SPINE_MARGIN: i64 = 2000;
     /// Between the ring's capm and the outline, top and bottom.
     pub const EDGE_MARGIN: i64 = 1500;
     /// Met3 below each plate that holds its via2, beyond the capm.

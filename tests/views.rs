@@ -42,3 +42,97 @@ fn every_pin_reaches_the_outline_unblocked() {
         assert!(reaches, "pin {} does not reach the outline", pin.name);
     }
 }
+
+/// Direction, offset and pitch in nm of each routing layer, read from the kit's technology LEF.
+fn kit_tracks() -> Vec<(String, bool, i64, i64)> {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit");
+    let path = format!("{root}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+    let nm = |word: &str| (word.parse::<f64>().unwrap() * 1000.0).round() as i64;
+    let mut found = Vec::new();
+    let mut layer: Option<(String, Option<bool>, Option<i64>, Option<i64>)> = None;
+    for line in text.lines().map(str::trim) {
+        let words: Vec<&str> = line.trim_end_matches(';').split_whitespace().collect();
+        match words.as_slice() {
+            ["LAYER", name] => layer = Some((name.to_string(), None, None, None)),
+            ["DIRECTION", d] => layer.iter_mut().for_each(|l| l.1 = Some(*d == "VERTICAL")),
+            ["PITCH", p, ..] => layer.iter_mut().for_each(|l| l.2 = Some(nm(p))),
+            ["OFFSET", o, ..] => layer.iter_mut().for_each(|l| l.3 = Some(nm(o))),
+            ["END", name] if layer.as_ref().is_some_and(|l| l.0 == *name) => {
+                if let Some((name, Some(vertical), Some(pitch), Some(offset))) = layer.take() {
+                    found.push((name, vertical, offset, pitch));
+                }
+            }
+            _ => {}
+        }
+    }
+    assert!(found.iter().any(|l| l.0 == "met5"), "{path}: no routing layers read");
+    found
+}
+
+fn bounds(rects: &[[f64; 4]]) -> [f64; 4] {
+    rects.iter().fold([f64::MAX, f64::MAX, f64::MIN, f64::MIN], |b, r| [b[0].min(r[0]), b[1].min(r[1]), b[2].max(r[2]), b[3].max(r[3])])
+}
+
+/// Pins whose centre is off the track grid, by the macro placer's rule: the
+/// centre of all of a pin's shapes, across on a vertical layer and up on a
+/// horizontal one, must lie on a track of the layer of its first shape, here
+/// with the macro at the origin.
+fn off_track(lef_text: &str, name: &str) -> Vec<String> {
+    let tracks = kit_tracks();
+    let path = std::env::temp_dir().join(format!("tumbl-tracks-{}-{name}.lef", std::process::id()));
+    std::fs::write(&path, lef_text).unwrap();
+    let lef = lef21::LefLibrary::open(&path).unwrap();
+    std::fs::remove_file(&path).ok();
+    let mut off = Vec::new();
+    for pin in &lef.macros[0].pins {
+        let layers = &pin.ports[0].layers;
+        let first = &layers[0].layer_name;
+        let all: Vec<[f64; 4]> = layers.iter().flat_map(|l| rects(std::slice::from_ref(l), &l.layer_name)).collect();
+        let b = bounds(&all);
+        let (_, vertical, offset, pitch) = tracks.iter().find(|t| &t.0 == first).expect("a routing layer");
+        let centre = if *vertical { (b[0] + b[2]) / 2.0 } else { (b[1] + b[3]) / 2.0 };
+        let centre = (centre * 1000.0).round() as i64;
+        if (centre - offset).rem_euclid(*pitch) != 0 {
+            off.push(pin.name.clone());
+        }
+    }
+    off
+}
+
+#[test]
+fn every_pin_is_centred_on_a_track_of_its_layer() {
+    let views = tumbl::generate("cells/dac_caparray.toml".as_ref()).unwrap();
+    assert_eq!(off_track(&views.lef, "built"), Vec::<String>::new());
+
+    // the same pins 5 nm across, and the abstract as it was before the pins moved onto tracks
+    let nudged = views.lef.replace("RECT 2.22 0 4.22", "RECT 2.225 0 4.225");
+    assert_eq!(off_track(&nudged, "nudged"), vec!["TP".to_string()]);
+    let before = std::fs::read_to_string("tests/cases/dac_caparray_off_track.lef").unwrap();
+    let off = off_track(&before, "before");
+    assert!(off.contains(&"BN0".to_string()) && off.contains(&"TP".to_string()), "{off:?}");
+
+    // the compiler's own track table agrees with the kit's
+    let tracks = kit_tracks();
+    for layer in tumbl::tech::Layer::ALL {
+        if let (Some(name), Some((vertical, offset, pitch))) = (layer.lef_name(), layer.tracks()) {
+            assert!(tracks.contains(&(name.to_string(), vertical, offset, pitch)), "{name}");
+        }
+    }
+}
+
+#[test]
+fn the_layout_carries_its_outline_as_pr_boundary() {
+    let views = tumbl::generate("cells/dac_caparray.toml".as_ref()).unwrap();
+    let path = std::env::temp_dir().join(format!("tumbl-boundary-{}.gds", std::process::id()));
+    std::fs::write(&path, &views.gds).unwrap();
+    let flat = tumbl::io::gds_read::read_flat(&path).unwrap();
+    std::fs::remove_file(&path).ok();
+    let boundary: Vec<_> = flat.shapes.iter().filter(|s| s.layer == tumbl::tech::Layer::PrBoundary).collect();
+    assert_eq!(boundary.len(), 1);
+    let size = views.lef.lines().find(|l| l.trim_start().starts_with("SIZE")).unwrap();
+    let r = boundary[0].rect;
+    let want = format!("SIZE {} BY {} ;", r.width() as f64 / 1000.0, r.height() as f64 / 1000.0);
+    assert_eq!((r.x0, r.y0), (0, 0));
+    assert_eq!(size.trim(), want);
+}

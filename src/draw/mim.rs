@@ -12,18 +12,15 @@ pub fn bottom_plate(plate: i64, tab: i64) -> Rect {
     Rect::new(-half, -(plate / 2 + tab), half, half)
 }
 
-/// The capm and the two plates of a unit centred on the origin.
-pub fn plates(name: &str, plate: i64, tab: i64) -> Cell {
+/// A unit centred on the origin: capm, both plates and the via3 cuts of the
+/// top-plate contact, clear of every rectangle in `keepout`. The cuts must sit
+/// in the cell that holds the capm, because a GDS reader such as Magic's
+/// takes via3 as the MiM contact only where capm lies in the same cell.
+pub fn unit(name: &str, plate: i64, tab: i64, keepout: &[Rect]) -> Cell {
     let mut cell = Cell::new(name);
     cell.add(Layer::Capm, Rect::centered(0, 0, plate, plate));
     cell.add(Layer::Met3, bottom_plate(plate, tab));
     cell.add(Layer::Met4, Rect::centered(0, 0, plate, plate));
-    cell
-}
-
-/// The via3 cuts of the top-plate contact, clear of every rectangle in `keepout`.
-pub fn top_contact(name: &str, plate: i64, keepout: &[Rect]) -> Cell {
-    let mut cell = Cell::new(name);
     let room = Rect::centered(0, 0, plate, plate).grow(-CAPM_VIA3_ENCLOSURE);
     for cut in fill(&VIA3, &room, VIA3_PITCH) {
         if keepout.iter().all(|k| !k.touches(&cut)) {

@@ -14,10 +14,11 @@ pub struct Spine {
 }
 
 /// The top nets of one side on met4, then its shared bottom nets on met3,
-/// from the outline inward.
+/// from the outline inward, each centred on a met4 track.
 pub fn side_spines(groups: &[Group], side: Side) -> Vec<Spine> {
     let mut spines = Vec::new();
-    let mut x = SPINE_EDGE_GAP;
+    let first = Layer::Met4.track_from(SPINE_EDGE_GAP + SPINE_WIDTH / 2).expect("met4 has tracks");
+    let mut x = first - SPINE_WIDTH / 2;
     let on_side: Vec<&Group> = groups.iter().filter(|g| g.side == side).collect();
     for g in &on_side {
         spines.push(Spine { net: g.top.clone(), layer: Layer::Met4, x0: x, x1: x + SPINE_WIDTH });

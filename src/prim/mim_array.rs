@@ -95,12 +95,21 @@ fn check_sizes(d: &MimArray) -> Result<(i64, i64), String> {
     Ok((plate, pitch))
 }
 
+/// Grows an outline size until its half lies on a track of `layer`, and
+/// returns it with the share of the growth that goes below or left. Pins
+/// mirrored about the centre, and pins that span the outline, then lie on tracks.
+fn centred_on_track(size: i64, layer: Layer) -> (i64, i64) {
+    let (_, offset, pitch) = layer.tracks().expect("a routing layer");
+    let extra = (2 * offset - size).rem_euclid(2 * pitch);
+    (size + extra, extra / 2 / GRID * GRID)
+}
+
 /// The two via4 cuts that join a unit's top plate to a strap centred at (x, y).
 fn via4_pair(x: i64, y: i64) -> Vec<Rect> {
     cuts(&VIA4, x, y, 2, Along::Across)
 }
 
-fn top_contact(name: &str, geo: &ArrayGeometry) -> Cell {
+fn unit_cell(name: &str, geo: &ArrayGeometry) -> Cell {
     // Magic cannot stack its MiM contact under via4, so the cuts keep clear
     // of both strap positions; every unit keeps the same array
     let keepout: Vec<Rect> = [geo.strap_offset(), -geo.strap_offset()]
@@ -108,7 +117,7 @@ fn top_contact(name: &str, geo: &ArrayGeometry) -> Cell {
         .flat_map(|y| via4_pair(0, y))
         .map(|cut| landing(&VIA4, true, &[cut]).grow(MIMCC_VIA4_MARGIN + VIA3.space))
         .collect();
-    mim::top_contact(name, geo.plate, &keepout)
+    mim::unit(name, geo.plate, TAB, &keepout)
 }
 
 pub fn build(d: &MimArray) -> Result<Built, String> {
@@ -118,25 +127,26 @@ pub fn build(d: &MimArray) -> Result<Built, String> {
 
     let left = side_spines(&d.groups, Side::Left);
     let right = side_spines(&d.groups, Side::Right);
-    let channel = left.len().max(right.len()) as i64 * SPINE_PITCH + SPINE_WIDTH;
-    let first_x = channel + SPINE_MARGIN + plate / 2 + CAPM_MET3_ENCLOSURE;
-    let first_y = plate / 2 + EDGE_MARGIN;
-    let width = 2 * first_x + (grid.cols as i64 - 1) * pitch;
-    let height = 2 * first_y + (grid.rows as i64 - 1) * pitch;
+    let channel = left.iter().chain(&right).map(|s| s.x1).max().unwrap_or(0) + SPINE_MARGIN;
+    let natural_x = channel + plate / 2 + CAPM_MET3_ENCLOSURE;
+    let natural_y = plate / 2 + EDGE_MARGIN;
+    let (width, extra_x) = centred_on_track(2 * natural_x + (grid.cols as i64 - 1) * pitch, Layer::Met4);
+    let (height, extra_y) = centred_on_track(2 * natural_y + (grid.rows as i64 - 1) * pitch, Layer::Met3);
+    let (first_x, first_y) = (natural_x + extra_x, natural_y + extra_y);
     let right = right
         .into_iter()
         .map(|s| Spine { net: s.net, layer: s.layer, x0: width - s.x1, x1: width - s.x0 })
         .collect();
     let geo = ArrayGeometry { plate, pitch, cols: grid.cols, rows: grid.rows, left, right, first_x, first_y, width, height };
 
+    let outline = Rect::new(0, 0, width, height);
     let unit_name = format!("{}_unit", d.cell);
-    let via3_name = format!("{}_via3", d.cell);
     let mut top = Cell::new(d.cell.clone());
-    draw_array(&mut top, &grid, &d.groups, &d.dummy.net, &geo, &unit_name, &via3_name);
-    let library = Library { cells: vec![mim::plates(&unit_name, plate, TAB), top_contact(&via3_name, &geo), top] };
+    draw_array(&mut top, &grid, &d.groups, &d.dummy.net, &geo, &unit_name);
+    top.add(Layer::PrBoundary, outline);
+    let library = Library { cells: vec![unit_cell(&unit_name, &geo), top] };
 
     let circuit = circuit(d, &grid, plate);
-    let outline = Rect::new(0, 0, width, height);
     Ok(Built { library, circuit, outline, ground: vec![d.dummy.net.clone()] })
 }
 
@@ -175,13 +185,11 @@ fn natural_key(name: &str) -> (String, usize) {
     let prefix = &name[..name.len() - digits.len()];
     (prefix.to_string(), digits.parse().unwrap_or(0))
 }
-/// Places every unit with its via3 array, then draws the ring, each row's
-/// wiring and the side spines.
-pub fn draw_array(top: &mut Cell, grid: &Grid, groups: &[Group], dummy: &str, geo: &ArrayGeometry, unit: &str, via3: &str) {
+/// Places every unit, then draws the ring, each row's wiring and the side spines.
+pub fn draw_array(top: &mut Cell, grid: &Grid, groups: &[Group], dummy: &str, geo: &ArrayGeometry, unit: &str) {
     for row in 0..geo.rows {
         for col in 0..geo.cols {
             top.place(unit, geo.x(col), geo.y(row));
-            top.place(via3, geo.x(col), geo.y(row));
         }
     }
     draw_ring(top, geo, dummy);

@@ -1,0 +1,4 @@
+VERSION 5.8 ;
+MACRO dac_caparray
+  CLASS BLOCK ;
+  SIZE 10 BY

@@ -1,0 +1,53 @@
+import io
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+from scripts import match_devices
+
+CASES = "tests/cases/devices/"
+
+
+def run(extracted, schematic="schematic.spice"):
+    out = io.StringIO()
+    with redirect_stdout(out), redirect_stderr(out):
+        code = match_devices.main(["match_devices.py", CASES + schematic, CASES + extracted])
+    return code, out.getvalue()
+
+
+class MatchDevices(unittest.TestCase):
+    def test_every_unit_on_its_nets_with_a_dummy_beside(self):
+        code, text = run("extracted.spice")
+        self.assertEqual(code, 0, text)
+        self.assertIn("2 of 2 schematic devices found on their own nets, 1 shorted dummies", text)
+
+    def test_a_missing_unit_fails(self):
+        code, text = run("missing_unit.spice")
+        self.assertEqual(code, 1, text)
+        self.assertIn("on TP BP0 with w=11.0 l=11.0 is missing", text)
+
+    def test_plates_in_the_other_order_fail(self):
+        code, text = run("plates_swapped.spice")
+        self.assertEqual(code, 1, text)
+        self.assertIn("on BP0 TP with w=11.0 l=11.0 is not in the schematic", text)
+
+    def test_a_size_just_past_the_grid_fails_and_one_inside_passes(self):
+        self.assertEqual(run("size_off.spice")[0], 1)
+        self.assertEqual(run("size_inside.spice")[0], 0)
+
+    def test_top_plates_on_floating_nodes_fail(self):
+        # the plain read of a contact drawn outside its capm's cell
+        code, text = run("floating_top.spice")
+        self.assertEqual(code, 1, text)
+        self.assertIn("0 of 2", text)
+
+    def test_unreadable_inputs_cannot_pass(self):
+        for case in ("garbled.spice", "no_devices.spice", "absent.spice"):
+            with self.subTest(case=case):
+                code, text = run(case)
+                self.assertEqual(code, 2, text)
+        self.assertEqual(run("extracted.spice", schematic="absent.spice")[0], 2)
+        self.assertIn("cannot read 'M5", run("garbled.spice")[1])
+
+
+if __name__ == "__main__":
+    unittest.main()
