@@ -12,7 +12,9 @@ the project.
 
 Of the parts named below, only the MiM unit array ``dac_caparray`` is built.
 It has its own geometry checks for centroid coincidence and the dummy ring
-(``make check-geometry``), and the sign-off configuration runs DRC, LVS, PEX
+(``make check-geometry``), a plain Magic read with its devices compared with
+the schematic (``make check-magic``) and an OpenROAD placement of its LEF
+(``make check-openroad``), and the sign-off configuration runs DRC, LVS, PEX
 and LEF on it. A row whose part is not built yet names that part and the
 testbench that will carry its test.
 
@@ -193,14 +195,88 @@ once. A die trimmed at 27 C to a UGF of 34 MHz would have about 26 MHz at
 125 C, below the 30 MHz limit of ``ota_ugf``. Every row still passes, because
 the testbench searches again at 125 C and picks a higher code.
 
-The rule is decided: one TRIM code serves every corner, temperature and
-sample. It is the lowest code with which every binding row holds everywhere,
-it is stated in the datasheet, and every binding row is taken at it. The
-per-corner trim search stays as the characterisation that finds this code and
-shows its margin. If no code holds everywhere, the OTA bias is made to track
-gm instead of the code moving with temperature. The rule goes into the OTA's
-description and the trim search when they are built, and until then the case
-stands in the pending list as ``miss:trim_code_per_corner``.
+The rule first decided here took one TRIM code for every corner, temperature
+and sample. Finding L1 below replaced it: the trim search runs once per die at
+27 C, as production test would, and the code it picks is held at -40 and
+125 C. Until the OTA and its trim search are built the case stands in the
+pending list as ``miss:trim_code_per_corner``.
+
+Later findings
+--------------
+
+The design review of the plan (Design review of the architecture, section
+Later findings) adds five findings: L1 from the second review of the plan,
+and L2 to L5 from one further review that worked cases by hand from the
+plan's rules and the kit's Magic tech file. The project carries them with
+their tests below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - TRIM is a static input, yet every testbench searched again at its own
+       temperature. A die whose lowest passing code gives 34 MHz at 27 C
+       keeps that code in the codec, and its input pair's gm at the same
+       current is 17 % lower at 125 C, so the part would run near 28 MHz
+       against the 30 MHz limit while every row passed.
+     - serious
+     - The trim search runs at 27 C on each die (each process corner and
+       Monte Carlo sample) with a 38 MHz target, and the rows at -40 and
+       125 C are taken at that code without a new search. If the code still
+       misses at 125 C, the bias is made to track gm.
+     - ``ota_ac`` prints ``trim_code`` and the UGF at the run's temperature,
+       and its log shows the search at 27 C. Not built yet, because the OTA
+       and the trim search are not built yet.
+   * - L2
+     - M5 and M6 (and M7 and M8) share only their gate, so an A B B A row on
+       one diffusion would join FOLDP to FOLDN or OUTP to OUTN at each A|B
+       boundary.
+     - serious
+     - The finger row shares diffusion only between terminals of one net and
+       refuses anything else. The cascodes take a diffusion break with
+       dummies at each A|B boundary or are stacked with the device below.
+     - A generator test that a row joining two nets is refused, and LVS of
+       the OTA. Not built yet, because the MOS finger row is not built yet.
+   * - L3
+     - Via3 over capm is the MiM top-plate contact, yet met3 lies under it as
+       the bottom plate. A tracer driven by a plain via table joins each
+       bottom plate to its strap, so the centroid check can no longer form
+       groups.
+     - serious
+     - The via table in ``tech`` carries a landing: via3 over capm joins
+       capm to met4 and never met3. Elsewhere via3 joins met3 to met4.
+     - Built. The cargo tests ``via3_over_capm_joins_capm_and_met4_but_never_met3``
+       (the tracer) and ``swapped_dac_units_fail_the_pair_centroid`` (a check
+       case that swaps P0 with P1 and must fail the pair centroid), and the
+       planted faults ``centroid_pair_swapped`` and ``dwa_indices_swapped``,
+       still caught after the move.
+   * - L4
+     - One continuous diffusion joins every source and drain strip of a
+       common-source row, so VSS, FOLDP and FOLDN become one net and an
+       A B A B order would pass or every run would fail.
+     - serious
+     - ``tech`` names diff under poly as a channel that carries no net, so a
+       source or drain is diff outside poly and the gate is the poly.
+     - The tracer's cargo test ``diff_under_poly_splits_source_from_drain``
+       is built. The planted fault ``abba_order_broken`` and a check test
+       that swaps two drain straps come with the ABBA pair.
+   * - L5
+     - In ``ota_loop`` and ``ota_cm`` the OTA is closed around ``dac_core``
+       or the PHI2 loop, so the open-loop measurement of the trim search
+       does not exist there, and with ideal load capacitors ``ota_ac`` would
+       leave 30.3 MHz at ss and 125 C.
+     - serious
+     - The search runs on the DUT only in ``ota_ac`` and on a replica
+       elsewhere. The ``ota_ac`` load is made of kit MiM capacitors, so the
+       cap corner moves it.
+     - ``ota_loop`` and ``ota_cm`` print the replica's code, which must equal
+       that of ``ota_ac`` at the same corner. Not built yet.
 
 Review of dac_caparray
 ----------------------
@@ -291,5 +367,5 @@ code 0 to 14 transfer in a macromodel (within 0.001 % of full scale by 170 ns
 at four corners). The phase margin of 83 to 84 degrees with R_s in the unit
 branches, the array area of 0.022 mm2 and the transient cost of 2.3 s per
 clock cycle for a 3,600-node deck also gave none. The built array measures
-0.0251 mm2 with its side channels (figure ``dac_caparray.area_um2`` of
+0.0252 mm2 with its side channels (figure ``dac_caparray.area_um2`` of
 ``signoff run signoff/dac.toml``).

@@ -6,9 +6,26 @@ A cell is one description in `cells/NAME.toml` that names its primitive. `tumbl 
 
 The netlist comes from the instances and nets of the description, and the GDS from the tiler's geometry, so LVS compares two separate paths. After a change that moves a view, run `make update-views` and commit `netlist/` and `lef/` with it. The sign-off's rebuilt check fails on a committed view that differs from a fresh one.
 
+## The crate
+
+The compiler is layered, and a module imports only from the layers below it. The cargo test `modules_import_only_from_lower_layers` holds this.
+
+| layer | modules |
+|---|---|
+| base | `geom`, `tech` (layers, vias with their landings, rules and drawing sizes, track grids) |
+| data | `desc` (one file per primitive), `layout`, `netlist` |
+| output | `io` (GDS writer, GDS reader, LEF writer) |
+| drawing and placement | `draw` (cut arrays, the MiM unit), `place` (pattern slots, channel tracks, spines) |
+| primitives | `prim`, one file per generator |
+| checks | `check`: the net tracer and one file per primitive check |
+
+The checks import only `geom`, `tech`, `desc` and `io::gds_read`, so they cannot share a mistake with a generator. A rule value or drawing size is a named constant in `tech`, never a number in a generator.
+
 ## Checks of our own
 
 The geometry checks (`tumbl check`, run by `make check-geometry`) read the written GDS and never the compiler's memory. They are product code with tests in `tests/check.rs`: a case just past each limit and one just inside it, the worst case found in either order, missing, empty and garbled input, and one case compared with a hand calculation. A check that cannot run exits with 2, a check that fails with 1.
+
+Two more checks read the views as the codec team will. `make check-magic` reads each GDS into Magic with the kit's rc file alone, extracts it flat and compares every device with the schematic (`scripts/match_devices.py`). `make check-openroad` places each LEF with OpenROAD's macro placer and fails on its warning MPL-0002, a pin off the track grid (`scripts/place_macro.py`). Their tests are in `tests/python/` and run with the standard library's unittest (`make check-python`).
 
 ## Sign-off
 
@@ -18,4 +35,4 @@ A planted fault is a patch in `tests/faults/` whose first lines say that it is a
 
 ## Tests
 
-`make test` runs the cargo tests, the geometry checks and one full sign-off run; `.ci/run` calls it and nothing else. Test inputs written here live in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`.
+`make test` runs the cargo tests, the Python tests, the geometry, Magic and OpenROAD checks and one full sign-off run; `.ci/run` calls it and nothing else and prints the CPU time of the whole run. Test inputs written here live in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/`.

@@ -7,7 +7,7 @@ The MiM unit array `dac_caparray` is built and passes the DRC, LVS, PEX and LEF 
 ## Set-up
 
     make        # builds the compiler and every cell's views, then runs the sign-off
-    make test   # cargo tests, the geometry checks and one full sign-off run (what CI runs)
+    make test   # cargo and Python tests, the own checks and one full sign-off run (what CI runs)
 
 Other targets:
 
@@ -16,6 +16,9 @@ Other targets:
 | `make views` | writes `build/netlist`, `build/gds` and `build/lef` for every description in `cells/` |
 | `make update-views` | copies the built netlists and LEF into `netlist/` and `lef/`, which are committed |
 | `make check-geometry` | centroid and dummy-ring checks of each written array GDS |
+| `make check-magic` | a plain Magic read and flat extraction of each GDS, with every device compared with the schematic |
+| `make check-openroad` | OpenROAD's macro placer on each LEF with the kit's technology LEF, which fails on pins off the track grid |
+| `make check-python` | the tests of the Python scripts |
 | `make bench-compile` | median of 5 whole-process runs of `tumbl build cells/dac_caparray.toml` |
 | `make lock` | copies the locked specification from the shared folder |
 
@@ -25,9 +28,10 @@ Other targets:
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC, LVS, PEX, LEF, specification rows, rebuilt views and planted faults, configured in `signoff/dac.toml` |
 | Rust (cargo), with gds21 and lef21 from crates.io | the compiler `tumbl` |
-| Magic, Netgen, KLayout, ngspice | called by `signoff` |
-| the sky130A PDK under `$PDK_ROOT` | devices, rules and models |
-| Python 3 | measurement scripts |
+| Magic, Netgen, KLayout, ngspice | called by `signoff`; Magic also by `make check-magic` |
+| OpenROAD | `make check-openroad` |
+| the sky130A PDK under `$PDK_ROOT` | devices, rules, models and the technology LEF |
+| Python 3 (standard library) | measurement and check scripts |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in the pending list.
 
@@ -39,5 +43,6 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `cells/` | descriptions, one cell per file |
 | `netlist/`, `lef/` | generated views, committed and compared with fresh ones by the sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/cases/`, `tests/faults/` | test inputs written here, planted fault patches |
+| `scripts/` | Python and Tcl scripts of the own checks |
+| `tests/cases/`, `tests/faults/`, `tests/python/` | test inputs written here, planted fault patches, tests of the scripts |
 | `doc/` | cell notes and the design review table |
