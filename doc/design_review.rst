@@ -206,7 +206,7 @@ Later findings
 
 The design review of the plan (Design review of the architecture, section
 Later findings) adds five findings: L1 from the second review of the plan,
-and L2 to L5 from one further review that worked cases by hand from the
+and L2 to L5 from one further review, whose cases were worked from the
 plan's rules and the kit's Magic tech file. The project carries them with
 their tests below.
 

@@ -4,7 +4,7 @@ import collections
 import sys
 
 SIZE_TOLERANCE_UM = 0.0005
-SKIPPED = (".subckt", ".ends", ".end", ".option", ".include", ".lib", ".param")
+CONTROL_CARDS = (".subckt", ".ends", ".end", ".option", ".include", ".lib", ".param")
 
 
 class Unreadable(Exception):
@@ -38,7 +38,7 @@ def devices(path):
     for number, text in cards(path):
         words = text.split()
         head = words[0].lower()
-        if head.startswith(SKIPPED) or head in ("ends",):
+        if head.startswith(CONTROL_CARDS):
             continue
         if head[0] in "rc" and len(words) >= 4:
             continue
