@@ -191,9 +191,11 @@ reading the plan and the specification, and nothing was simulated for them.
 Case 1 concerns the trim. The plan takes every row at the code that the trim
 search picks for that corner, temperature and sample (the plan, section
 Verification). TRIM[3:0] is a static input, however, and the codec sets it
-once. A die trimmed at 27 C to a UGF of 34 MHz would have about 26 MHz at
+once. A die trimmed at 27 C to a UGF of 34 MHz would have about 28 MHz at
 125 C, below the 30 MHz limit of ``ota_ugf``. Every row still passes, because
-the testbench searches again at 125 C and picks a higher code.
+the testbench searches again at 125 C and picks a higher code. The case as
+filed gave 26 MHz. The figure here follows from the input device's gm at a
+fixed current, which falls by 17 % from 27 C to 125 C in the kit's models.
 
 The rule first decided here took one TRIM code for every corner, temperature
 and sample. Finding L1 below replaced it: the trim search runs once per die at
@@ -356,6 +358,79 @@ layouts.
      - Module comments at the top of source files.
      - note
      - Kept as one-line labels.
+
+Review of the layered compiler
+------------------------------
+
+The change that laid the crate out in layers and mended the array's hand-over
+views went through one fresh review that had only the issue text, the plan's
+Layout compiler section, its later findings and the change. The review built
+both ends of the change and compared their views with ``cmp``, ran
+``.ci/run`` in a clone, and probed the reader, the tracer, the layering test
+and the pin grid with altered inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Identifier
+     - Finding
+     - Severity
+     - State
+   * - B1
+     - The GDS reader dropped pin and label rectangles, which Magic reads as
+       metal. A met3 pin rectangle (70/16) between the bottom plates of N0
+       and its hold neighbour passed ``tumbl check`` while the plain Magic
+       read found 58 of 88 units.
+     - should fix
+     - Fixed. Every rectangle of a conductor is read as metal, whatever its
+       purpose. The cargo test ``a_pin_rectangle_that_joins_two_plates_fails``
+       holds it.
+   * - B2
+     - The tracer took via3 over capm as the MiM contact even where the two
+       lay in different cells, so ``tumbl check`` passed the layout of
+       a2525b9, of which the plain Magic read found no unit.
+     - should fix
+     - Fixed. A landing or a channel is derived only from shapes of one
+       placed cell, and ``tumbl check`` now refuses that layout. The tests
+       ``via3_from_another_cell_is_a_plain_via_over_a_floating_capm`` and
+       ``a_contact_in_a_cell_apart_from_its_capm_fails`` hold it, and the
+       planted fault ``unit_contact_in_own_cell``, caught by
+       ``make check-magic``, guards the unit cell.
+   * - B3
+     - The layering test did not see grouped imports (``crate::{a, b}``),
+       ``super::`` paths or two files of one module that import each other,
+       and ``prim`` and ``prim::mim_array`` did.
+     - should fix
+     - Fixed. The test expands use trees, resolves ``self``, ``super`` and
+       child paths, and refuses any module that reaches itself. ``Built``
+       moved to ``prim::built``. The test
+       ``the_rule_sees_grouped_relative_and_circular_imports`` holds it.
+   * - B4
+     - The cell note said that the largest coupling between the sides was
+       0.09 fF. The netlist holds 21.1 fF between OUTP and OUTN and up to
+       0.73 fF from a DAC bottom plate to the other output. The note also
+       said that the "c" netlist lacks these couplings, which it holds.
+     - should fix
+     - Fixed in the note, with the sums from the tt netlist. The couplings
+       lie on the driven bottom plates, and no view changes for them here.
+   * - B5
+     - Each VSS stub was centred off the met4 tracks, and only the centre of
+       the two together was tested. The note counted 32 signal pins where
+       the LEF has 34.
+     - should fix
+     - Fixed. The stubs are centred on met4 tracks, the test takes each
+       shape on its own as well, and the note gives 32 on met2 and met4 and
+       two on met3.
+   * - B6
+     - The second review's paragraph gave 26 MHz at 125 C and row L1 gives
+       28 MHz for the same case.
+     - note
+     - Fixed. The paragraph gives 28 MHz and says how it follows.
+   * - B7
+     - The change carried no rows of its own review.
+     - note
+     - This table.
 
 Checked without a failing case
 ------------------------------

@@ -175,6 +175,12 @@ impl Layer {
         }
     }
 
+    /// The track of a routing layer nearest `at`, the upper one of two as near.
+    pub fn nearest_track(&self, at: i64) -> Option<i64> {
+        let (_, _, pitch) = self.tracks()?;
+        self.track_from(at - pitch / 2)
+    }
+
     /// The first track of a routing layer at or after `at`.
     pub fn track_from(&self, at: i64) -> Option<i64> {
         let (_, offset, pitch) = self.tracks()?;

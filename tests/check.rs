@@ -63,6 +63,7 @@ struct Drawing<'a> {
     missing: Option<(usize, usize)>,
     no_via: Option<(usize, usize)>,
     small: Option<(usize, usize)>,
+    contact_apart: bool,
 }
 
 fn draw(name: &str, d: &Drawing) -> PathBuf {
@@ -98,12 +99,23 @@ fn draw(name: &str, d: &Drawing) -> PathBuf {
             top.add(Layer::Capm, capm);
             top.add_pin(&bottom_net, Layer::Met3, capm.grow(140));
             top.add_pin(&top_net, Layer::Met4, capm);
-            if d.no_via != Some((col, row)) {
+            if d.no_via == Some((col, row)) {
+                continue;
+            }
+            if d.contact_apart {
+                top.place("contact", x, y);
+            } else {
                 top.add(Layer::Via3, Rect::centered(x, y, 200, 200));
             }
         }
     }
-    let bytes = tumbl::io::gds::to_bytes(&Library { cells: vec![top] }).unwrap();
+    let mut cells = vec![top];
+    if d.contact_apart {
+        let mut contact = Cell::new("contact");
+        contact.add(Layer::Via3, Rect::centered(0, 0, 200, 200));
+        cells.insert(0, contact);
+    }
+    let bytes = tumbl::io::gds::to_bytes(&Library { cells }).unwrap();
     let path = std::env::temp_dir().join(format!("tumbl-check-{}-{name}.gds", std::process::id()));
     std::fs::write(&path, bytes).unwrap();
     path
@@ -268,6 +280,35 @@ fn swapped_dac_units_fail_the_pair_centroid() {
     assert!(!fails_with(&clean, "of pair P0/N0"), "{}", clean.text());
     assert!(fails_with(&moved, "of pair P0/N0 exceeds"), "{}", moved.text());
     assert!(fails_with(&moved, "of pair P1/N1 exceeds"), "{}", moved.text());
+}
+
+#[test]
+fn a_contact_in_a_cell_apart_from_its_capm_fails() {
+    // Magic then takes the cuts as plain via3, which join each bottom plate to its top net
+    let path = draw("apart", &Drawing { pattern: BALANCED, contact_apart: true, ..Default::default() });
+    let error = check_gds(&path, &spec(BALANCED, GROUPS)).unwrap_err();
+    std::fs::remove_file(&path).ok();
+    assert!(error.contains("name one piece of metal"), "{error}");
+}
+
+#[test]
+fn a_pin_rectangle_that_joins_two_plates_fails() {
+    // met3 pin purpose (70/16) alone, between the bottom plates of A at (1, 2) and B at (2, 2)
+    let path = draw("pin_bridge", &shifted(&[]));
+    let mut lib = gds21::GdsLibrary::load(&path).unwrap();
+    let (x0, x1, y) = (PITCH + PLATE / 2, 2 * PITCH - PLATE / 2, 2 * PITCH);
+    let corners = [(x0, y - 100), (x1, y - 100), (x1, y + 100), (x0, y + 100), (x0, y - 100)];
+    let top = lib.structs.iter_mut().find(|s| s.name == "pin_bridge").unwrap();
+    top.elems.push(gds21::GdsElement::GdsBoundary(gds21::GdsBoundary {
+        layer: 70,
+        datatype: 16,
+        xy: corners.iter().map(|(x, y)| gds21::GdsPoint::new(*x as i32, *y as i32)).collect(),
+        ..Default::default()
+    }));
+    lib.save(&path).unwrap();
+    let error = check_gds(&path, &spec(BALANCED, GROUPS)).unwrap_err();
+    std::fs::remove_file(&path).ok();
+    assert!(error.contains("name one piece of metal"), "{error}");
 }
 
 #[test]

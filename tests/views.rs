@@ -77,7 +77,7 @@ fn bounds(rects: &[[f64; 4]]) -> [f64; 4] {
 /// Pins whose centre is off the track grid, by the macro placer's rule: the
 /// centre of all of a pin's shapes, across on a vertical layer and up on a
 /// horizontal one, must lie on a track of the layer of its first shape, here
-/// with the macro at the origin.
+/// with the macro at the origin. Each shape's own centre must lie on one too.
 fn off_track(lef_text: &str, name: &str) -> Vec<String> {
     let tracks = kit_tracks();
     let path = std::env::temp_dir().join(format!("tumbl-tracks-{}-{name}.lef", std::process::id()));
@@ -89,11 +89,14 @@ fn off_track(lef_text: &str, name: &str) -> Vec<String> {
         let layers = &pin.ports[0].layers;
         let first = &layers[0].layer_name;
         let all: Vec<[f64; 4]> = layers.iter().flat_map(|l| rects(std::slice::from_ref(l), &l.layer_name)).collect();
-        let b = bounds(&all);
         let (_, vertical, offset, pitch) = tracks.iter().find(|t| &t.0 == first).expect("a routing layer");
-        let centre = if *vertical { (b[0] + b[2]) / 2.0 } else { (b[1] + b[3]) / 2.0 };
-        let centre = (centre * 1000.0).round() as i64;
-        if (centre - offset).rem_euclid(*pitch) != 0 {
+        let centre = |b: &[f64; 4]| {
+            let c = if *vertical { (b[0] + b[2]) / 2.0 } else { (b[1] + b[3]) / 2.0 };
+            (c * 1000.0).round() as i64
+        };
+        // the placer's rule, and each shape of the pin on its own
+        let on_track = |b: &[f64; 4]| (centre(b) - offset).rem_euclid(*pitch) == 0;
+        if !on_track(&bounds(&all)) || !all.iter().all(on_track) {
             off.push(pin.name.clone());
         }
     }
@@ -108,6 +111,12 @@ fn every_pin_is_centred_on_a_track_of_its_layer() {
     // the same pins 5 nm across, and the abstract as it was before the pins moved onto tracks
     let nudged = views.lef.replace("RECT 2.22 0 4.22", "RECT 2.225 0 4.225");
     assert_eq!(off_track(&nudged, "nudged"), vec!["TP".to_string()]);
+    // both VSS corners moved alike keep their common centre, yet each is off
+    let corners = views
+        .lef
+        .replace("RECT 16.94 0 18.94", "RECT 16.945 0 18.945")
+        .replace("RECT 173.34 124.12 175.34", "RECT 173.335 124.12 175.335");
+    assert_eq!(off_track(&corners, "corners"), vec!["VSS".to_string()]);
     let before = std::fs::read_to_string("tests/cases/dac_caparray_off_track.lef").unwrap();
     let off = off_track(&before, "before");
     assert!(off.contains(&"BN0".to_string()) && off.contains(&"TP".to_string()), "{off:?}");

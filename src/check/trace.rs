@@ -62,8 +62,11 @@ impl Sets {
 }
 
 /// Conductor pieces joined through their cuts, with the label of each net.
+/// A landing or a channel is derived only from shapes of one placed cell,
+/// as Magic derives its MiM contact and its transistors when it reads a GDS.
 pub struct Nets {
     shapes: Vec<(Layer, Rect)>,
+    placements: Vec<usize>,
     sets: Sets,
     indexes: HashMap<Layer, Index>,
     names: HashMap<usize, String>,
@@ -81,24 +84,31 @@ impl Nets {
         let drawn: Vec<(Layer, Rect)> = flat.shapes.iter().map(|s| (s.layer, s.rect)).collect();
         let drawn_index: HashMap<Layer, Index> = CHANNELS.iter().map(|c| (c.by, index_of(&drawn, c.by))).collect();
         let mut shapes = Vec::new();
-        for (layer, rect) in drawn.iter().filter(|s| s.0.is_conductor()) {
-            match CHANNELS.iter().find(|c| c.layer == *layer) {
+        let mut placements = Vec::new();
+        for (i, (layer, rect)) in drawn.iter().enumerate().filter(|(_, s)| s.0.is_conductor()) {
+            let placement = flat.shapes[i].placement;
+            let pieces = match CHANNELS.iter().find(|c| c.layer == *layer) {
                 Some(channel) => {
                     let crossing: Vec<Rect> = drawn_index[&channel.by]
                         .near(rect)
                         .into_iter()
-                        .map(|i| drawn[i].1)
-                        .filter(|r| r.overlaps(rect))
+                        .filter(|j| flat.shapes[*j].placement == placement && drawn[*j].1.overlaps(rect))
+                        .map(|j| drawn[j].1)
                         .collect();
-                    shapes.extend(subtract(rect, &crossing).into_iter().map(|r| (*layer, r)));
+                    subtract(rect, &crossing)
                 }
-                None => shapes.push((*layer, *rect)),
+                None => vec![*rect],
+            };
+            for piece in pieces {
+                shapes.push((*layer, piece));
+                placements.push(placement);
             }
         }
 
         let indexes: HashMap<Layer, Index> =
             Layer::ALL.into_iter().filter(|l| l.is_conductor()).map(|l| (l, index_of(&shapes, l))).collect();
-        let mut nets = Nets { sets: Sets((0..shapes.len()).collect()), shapes, indexes, names: HashMap::new() };
+        let mut nets =
+            Nets { sets: Sets((0..shapes.len()).collect()), shapes, placements, indexes, names: HashMap::new() };
 
         for i in 0..nets.shapes.len() {
             let (layer, rect) = nets.shapes[i];
@@ -111,7 +121,10 @@ impl Nets {
 
         for cut in &flat.shapes {
             let Some(via) = via(cut.layer) else { continue };
-            let landing = LANDINGS.iter().find(|l| l.cut == cut.layer && !nets.overlapping(l.over, &cut.rect).is_empty());
+            let landing = LANDINGS.iter().find(|l| {
+                l.cut == cut.layer
+                    && nets.overlapping(l.over, &cut.rect).into_iter().any(|j| nets.placements[j] == cut.placement)
+            });
             let below = match landing {
                 Some(l) => std::slice::from_ref(&l.over),
                 None => via.below,
@@ -179,11 +192,13 @@ mod tests {
     use crate::geom::Point;
     use crate::io::gds_read::{Drawn, Text};
 
+    /// Every shape in one placed cell.
     fn flat(shapes: &[(Layer, Rect)], texts: &[(Layer, &str, i64, i64)]) -> Flat {
         Flat {
             top: "t".into(),
-            shapes: shapes.iter().map(|(layer, rect)| Drawn { layer: *layer, rect: *rect }).collect(),
+            shapes: shapes.iter().map(|(layer, rect)| Drawn { layer: *layer, rect: *rect, placement: 0 }).collect(),
             texts: texts.iter().map(|(layer, t, x, y)| Text { layer: *layer, text: t.to_string(), at: Point::new(*x, *y) }).collect(),
+            placements: 1,
         }
     }
 
@@ -213,6 +228,24 @@ mod tests {
     }
 
     #[test]
+    fn via3_from_another_cell_is_a_plain_via_over_a_floating_capm() {
+        // the cuts placed beside the capacitor's cell, as a2525b9 drew them
+        let plate = Rect::new(0, 0, 4000, 4000);
+        let shapes = [
+            (Layer::Met3, plate.grow(140)),
+            (Layer::Capm, plate),
+            (Layer::Met4, plate),
+            (Layer::Via3, Rect::new(1900, 1900, 2100, 2100)),
+        ];
+        let mut apart = flat(&shapes, &[(Layer::Met4, "TOP", 100, 100)]);
+        apart.shapes[3].placement = 1;
+        apart.placements = 2;
+        let mut nets = Nets::trace(&apart).unwrap();
+        assert_eq!(net_of(&mut nets, Layer::Capm, 2000, 2000), None);
+        assert_eq!(net_of(&mut nets, Layer::Met3, 2000, 2000), Some("TOP".into()));
+    }
+
+    #[test]
     fn diff_under_poly_splits_source_from_drain() {
         // one diffusion crossed by one gate, a contact on either side
         let shapes = [
@@ -228,6 +261,13 @@ mod tests {
         assert_eq!(net_of(&mut nets, Layer::Diff, 100, 100), Some("S".into()));
         assert_eq!(net_of(&mut nets, Layer::Diff, 2900, 100), Some("D".into()));
         assert!(nets.containing(Layer::Diff, &Rect::new(1500, 500, 1500, 500)).is_empty());
+
+        // poly of another cell is no gate, so the diffusion stays one net
+        let mut apart = flat(&shapes, &[(Layer::Li1, "S", 500, 500)]);
+        apart.shapes[1].placement = 1;
+        apart.placements = 2;
+        let mut nets = Nets::trace(&apart).unwrap();
+        assert_eq!(net_of(&mut nets, Layer::Diff, 2900, 100), Some("S".into()));
     }
 
     #[test]

@@ -9,11 +9,13 @@ use crate::tech::{Layer, Purpose};
 
 pub const DB_UNIT_M: f64 = 1e-9;
 
-/// A drawn rectangle of the flattened top cell.
+/// A drawn rectangle of the flattened top cell. `placement` numbers the
+/// placed cell that drew it, for the layers that a reader derives within one cell.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Drawn {
     pub layer: Layer,
     pub rect: Rect,
+    pub placement: usize,
 }
 
 /// A text on a conductor, from its pin, label or drawing purpose.
@@ -30,6 +32,7 @@ pub struct Flat {
     pub top: String,
     pub shapes: Vec<Drawn>,
     pub texts: Vec<Text>,
+    pub placements: usize,
 }
 
 fn rect_of(xy: &[GdsPoint]) -> Option<Rect> {
@@ -85,7 +88,7 @@ pub fn read_flat(path: &std::path::Path) -> Result<Flat, String> {
     Ok(flat)
 }
 
-fn placement(strans: &Option<GdsStrans>) -> Result<Orient, String> {
+fn orientation(strans: &Option<GdsStrans>) -> Result<Orient, String> {
     match strans {
         None => Ok(Orient::R0),
         Some(s) => {
@@ -108,15 +111,15 @@ fn flatten(
         return Err(format!("cell {name} nests too deep (a loop?)"));
     }
     let s = structs.get(name).ok_or_else(|| format!("cell {name} is referenced but not defined"))?;
+    let placement = flat.placements;
+    flat.placements += 1;
     for e in &s.elems {
         match e {
             GdsElement::GdsBoundary(b) => {
-                let (layer, purpose) = known(name, b.layer, b.datatype)?;
+                // pin and label rectangles are metal too, as Magic reads them
+                let (layer, _) = known(name, b.layer, b.datatype)?;
                 let r = rect_of(&b.xy).ok_or_else(|| format!("cell {name}: a polygon on {layer:?} that is not a rectangle"))?;
-                // a pin rectangle repeats the drawing under it
-                if purpose == Purpose::Drawing {
-                    flat.shapes.push(Drawn { layer, rect: at.apply_rect(&r) });
-                }
+                flat.shapes.push(Drawn { layer, rect: at.apply_rect(&r), placement });
             }
             GdsElement::GdsBox(b) => {
                 let (layer, _) = known(name, b.layer, b.boxtype)?;
@@ -134,11 +137,11 @@ fn flatten(
                 }
             }
             GdsElement::GdsStructRef(r) => {
-                let local = Transform { orient: placement(&r.strans)?, offset: Point::new(r.xy.x as i64, r.xy.y as i64) };
+                let local = Transform { orient: orientation(&r.strans)?, offset: Point::new(r.xy.x as i64, r.xy.y as i64) };
                 flatten(structs, &r.name, &at.compose(&local), depth + 1, flat)?;
             }
             GdsElement::GdsArrayRef(r) => {
-                let orient = placement(&r.strans)?;
+                let orient = orientation(&r.strans)?;
                 let origin = Point::new(r.xy[0].x as i64, r.xy[0].y as i64);
                 let cols = r.cols.max(1) as i64;
                 let rows = r.rows.max(1) as i64;

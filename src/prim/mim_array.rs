@@ -10,7 +10,7 @@ use crate::netlist::{um, Circuit};
 use crate::place::pattern::{check_routable, grid, Grid, Slot};
 use crate::place::spines::{side_spines, Spine};
 use crate::place::tracks::assign_tracks;
-use crate::prim::Built;
+use crate::prim::built::Built;
 use crate::tech::mim_array::*;
 use crate::tech::{Layer, CAPM_FOREIGN_MET3_SPACE, CAPM_MET3_ENCLOSURE, CAPM_VIA2_SPACE, CAPM_WIDTH, MET5_SPACE, MET5_WIDTH, MIM_MODEL, VIA2, VIA3, VIA4};
 
@@ -245,8 +245,9 @@ fn draw_ring(top: &mut Cell, geo: &ArrayGeometry, dummy: &str) {
             add_cuts(top, Layer::Via3, cuts(&VIA3, x, (lower + upper) / 2, 2, Along::Across));
         }
     }
-    // the dummy net reaches the outline at two opposite corners
-    let stub = Rect::new(geo.x(0) - half_bridge, 0, geo.x(0) + half_bridge, geo.y(0));
+    // the dummy net reaches the outline at two opposite corners, on met4 tracks
+    let x = Layer::Met4.nearest_track(geo.x(0)).expect("met4 has tracks");
+    let stub = Rect::new(x - half_bridge, 0, x + half_bridge, geo.y(0));
     top.add_pin(dummy, Layer::Met4, stub);
     let opposite = Rect::new(geo.width - stub.x1, geo.height - stub.y1, geo.width - stub.x0, geo.height);
     top.add_pin(dummy, Layer::Met4, opposite);

@@ -1,19 +1,12 @@
 //! Primitive generators, one file each. Each turns a description into a cell
 //! library, its circuit and the outline of its abstract.
 
+pub mod built;
 pub mod mim_array;
 
-use crate::desc::Description;
-use crate::geom::Rect;
-use crate::layout::Library;
-use crate::netlist::Circuit;
+pub use built::Built;
 
-pub struct Built {
-    pub library: Library,
-    pub circuit: Circuit,
-    pub outline: Rect,
-    pub ground: Vec<String>,
-}
+use crate::desc::Description;
 
 pub fn build(description: &Description) -> Result<Built, String> {
     match description {
