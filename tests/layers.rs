@@ -142,7 +142,7 @@ fn faults(all: &BTreeMap<String, String>) -> Vec<String> {
     }
 
     // no two modules reach each other, inside a top module either
-    for (start, _) in &graph {
+    for start in graph.keys() {
         let mut stack: Vec<String> = graph[start].iter().cloned().collect();
         let mut seen = BTreeSet::new();
         while let Some(next) = stack.pop() {

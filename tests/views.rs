@@ -43,6 +43,9 @@ fn every_pin_reaches_the_outline_unblocked() {
     }
 }
 
+/// A layer of the technology LEF as it is read: name, vertical, pitch and offset.
+type Reading = (String, Option<bool>, Option<i64>, Option<i64>);
+
 /// Direction, offset and pitch in nm of each routing layer, read from the kit's technology LEF.
 fn kit_tracks() -> Vec<(String, bool, i64, i64)> {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit");
@@ -50,7 +53,7 @@ fn kit_tracks() -> Vec<(String, bool, i64, i64)> {
     let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
     let nm = |word: &str| (word.parse::<f64>().unwrap() * 1000.0).round() as i64;
     let mut found = Vec::new();
-    let mut layer: Option<(String, Option<bool>, Option<i64>, Option<i64>)> = None;
+    let mut layer: Option<Reading> = None;
     for line in text.lines().map(str::trim) {
         let words: Vec<&str> = line.trim_end_matches(';').split_whitespace().collect();
         match words.as_slice() {

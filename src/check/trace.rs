@@ -207,19 +207,21 @@ mod tests {
         nets.name(id)
     }
 
+    /// A 4 um MiM unit with one contact cut, the cut last.
+    fn mim_unit() -> Vec<(Layer, Rect)> {
+        let plate = Rect::new(0, 0, 4000, 4000);
+        vec![(Layer::Met3, plate.grow(140)), (Layer::Capm, plate), (Layer::Met4, plate), (Layer::Via3, Rect::new(1900, 1900, 2100, 2100))]
+    }
+
     #[test]
     fn via3_over_capm_joins_capm_and_met4_but_never_met3() {
-        let plate = Rect::new(0, 0, 4000, 4000);
-        let shapes = [
-            (Layer::Met3, plate.grow(140)),
-            (Layer::Capm, plate),
-            (Layer::Met4, plate),
-            (Layer::Via3, Rect::new(1900, 1900, 2100, 2100)),
-            // a plain via3 beside the capacitor joins met3 to met4
+        let mut shapes = mim_unit();
+        // a plain via3 beside the capacitor joins met3 to met4
+        shapes.extend([
             (Layer::Met3, Rect::new(10000, 0, 11000, 1000)),
             (Layer::Met4, Rect::new(10000, 0, 11000, 1000)),
             (Layer::Via3, Rect::new(10400, 400, 10600, 600)),
-        ];
+        ]);
         let texts = [(Layer::Met3, "BOTTOM", 100, 100), (Layer::Met4, "TOP", 100, 100), (Layer::Met4, "WIRE", 10500, 500)];
         let mut nets = Nets::trace(&flat(&shapes, &texts)).unwrap();
         assert_eq!(net_of(&mut nets, Layer::Capm, 2000, 2000), Some("TOP".into()));
@@ -230,14 +232,7 @@ mod tests {
     #[test]
     fn via3_from_another_cell_is_a_plain_via_over_a_floating_capm() {
         // the cuts placed beside the capacitor's cell, as a2525b9 drew them
-        let plate = Rect::new(0, 0, 4000, 4000);
-        let shapes = [
-            (Layer::Met3, plate.grow(140)),
-            (Layer::Capm, plate),
-            (Layer::Met4, plate),
-            (Layer::Via3, Rect::new(1900, 1900, 2100, 2100)),
-        ];
-        let mut apart = flat(&shapes, &[(Layer::Met4, "TOP", 100, 100)]);
+        let mut apart = flat(&mim_unit(), &[(Layer::Met4, "TOP", 100, 100)]);
         apart.shapes[3].placement = 1;
         apart.placements = 2;
         let mut nets = Nets::trace(&apart).unwrap();
