@@ -282,13 +282,18 @@ fn swapped_dac_units_fail_the_pair_centroid() {
     assert!(fails_with(&moved, "of pair P1/N1 exceeds"), "{}", moved.text());
 }
 
+/// The check refuses a balanced drawing in which two labelled nets are joined.
+fn assert_shorted(path: &std::path::Path) {
+    let error = check_gds(path, &spec(BALANCED, GROUPS)).unwrap_err();
+    std::fs::remove_file(path).ok();
+    assert!(error.contains("name one piece of metal"), "{error}");
+}
+
 #[test]
 fn a_contact_in_a_cell_apart_from_its_capm_fails() {
     // Magic then takes the cuts as plain via3, which join each bottom plate to its top net
     let path = draw("apart", &Drawing { pattern: BALANCED, contact_apart: true, ..Default::default() });
-    let error = check_gds(&path, &spec(BALANCED, GROUPS)).unwrap_err();
-    std::fs::remove_file(&path).ok();
-    assert!(error.contains("name one piece of metal"), "{error}");
+    assert_shorted(&path);
 }
 
 #[test]
@@ -306,9 +311,7 @@ fn a_pin_rectangle_that_joins_two_plates_fails() {
         ..Default::default()
     }));
     lib.save(&path).unwrap();
-    let error = check_gds(&path, &spec(BALANCED, GROUPS)).unwrap_err();
-    std::fs::remove_file(&path).ok();
-    assert!(error.contains("name one piece of metal"), "{error}");
+    assert_shorted(&path);
 }
 
 #[test]

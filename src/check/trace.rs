@@ -202,6 +202,13 @@ mod tests {
         }
     }
 
+    /// The same drawing with shape `index` moved into a placed cell of its own.
+    fn in_another_cell(mut flat: Flat, index: usize) -> Flat {
+        flat.shapes[index].placement = flat.placements;
+        flat.placements += 1;
+        flat
+    }
+
     fn net_of(nets: &mut Nets, layer: Layer, x: i64, y: i64) -> Option<String> {
         let id = nets.containing(layer, &Rect::new(x, y, x, y))[0];
         nets.name(id)
@@ -232,9 +239,7 @@ mod tests {
     #[test]
     fn via3_from_another_cell_is_a_plain_via_over_a_floating_capm() {
         // the cuts placed beside the capacitor's cell, as a2525b9 drew them
-        let mut apart = flat(&mim_unit(), &[(Layer::Met4, "TOP", 100, 100)]);
-        apart.shapes[3].placement = 1;
-        apart.placements = 2;
+        let apart = in_another_cell(flat(&mim_unit(), &[(Layer::Met4, "TOP", 100, 100)]), 3);
         let mut nets = Nets::trace(&apart).unwrap();
         assert_eq!(net_of(&mut nets, Layer::Capm, 2000, 2000), None);
         assert_eq!(net_of(&mut nets, Layer::Met3, 2000, 2000), Some("TOP".into()));
@@ -258,9 +263,7 @@ mod tests {
         assert!(nets.containing(Layer::Diff, &Rect::new(1500, 500, 1500, 500)).is_empty());
 
         // poly of another cell is no gate, so the diffusion stays one net
-        let mut apart = flat(&shapes, &[(Layer::Li1, "S", 500, 500)]);
-        apart.shapes[1].placement = 1;
-        apart.placements = 2;
+        let apart = in_another_cell(flat(&shapes, &[(Layer::Li1, "S", 500, 500)]), 1);
         let mut nets = Nets::trace(&apart).unwrap();
         assert_eq!(net_of(&mut nets, Layer::Diff, 2900, 100), Some("S".into()));
     }

@@ -5,7 +5,7 @@ use std::collections::{HashMap, HashSet};
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct};
 
 use crate::geom::{Orient, Point, Rect, Transform};
-use crate::tech::{Layer, Purpose};
+use crate::tech::Layer;
 
 pub const DB_UNIT_M: f64 = 1e-9;
 
@@ -46,8 +46,8 @@ fn rect_of(xy: &[GdsPoint]) -> Option<Rect> {
     (corners == want && r.area() > 0).then_some(r)
 }
 
-fn known(cell: &str, layer: i16, datatype: i16) -> Result<(Layer, Purpose), String> {
-    Layer::from_gds(layer, datatype).ok_or_else(|| format!("cell {cell}: GDS layer {layer}/{datatype} is not a layer of the kit"))
+fn known(cell: &str, layer: i16, datatype: i16) -> Result<Layer, String> {
+    Layer::from_gds(layer, datatype).map(|(l, _)| l).ok_or_else(|| format!("cell {cell}: GDS layer {layer}/{datatype} is not a layer of the kit"))
 }
 
 /// Reads a GDS file and flattens its single top cell. A layer that the kit
@@ -117,20 +117,20 @@ fn flatten(
         match e {
             GdsElement::GdsBoundary(b) => {
                 // pin and label rectangles are metal too, as Magic reads them
-                let (layer, _) = known(name, b.layer, b.datatype)?;
+                let layer = known(name, b.layer, b.datatype)?;
                 let r = rect_of(&b.xy).ok_or_else(|| format!("cell {name}: a polygon on {layer:?} that is not a rectangle"))?;
                 flat.shapes.push(Drawn { layer, rect: at.apply_rect(&r), placement });
             }
             GdsElement::GdsBox(b) => {
-                let (layer, _) = known(name, b.layer, b.boxtype)?;
+                let layer = known(name, b.layer, b.boxtype)?;
                 return Err(format!("cell {name}: a BOX element on {layer:?}"));
             }
             GdsElement::GdsPath(p) => {
-                let (layer, _) = known(name, p.layer, p.datatype)?;
+                let layer = known(name, p.layer, p.datatype)?;
                 return Err(format!("cell {name}: a path on {layer:?}"));
             }
             GdsElement::GdsTextElem(t) => {
-                let (layer, _) = known(name, t.layer, t.texttype)?;
+                let layer = known(name, t.layer, t.texttype)?;
                 if layer.is_conductor() {
                     let p = at.apply(Point::new(t.xy.x as i64, t.xy.y as i64));
                     flat.texts.push(Text { layer, text: t.string.clone(), at: p });
