@@ -4,7 +4,7 @@ CONFIG := signoff/dac.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile sink-vdsat clean
+.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile sink-vdsat mirror-op clean
 
 all: views signoff
 
@@ -71,6 +71,18 @@ sink-vdsat:
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss" > build/sink_vdsat/models.spice
 	cd build/sink_vdsat && ngspice -b ../../benches/checks/sink_vdsat.sp > run.log 2>&1
 	@grep -E '^(vdsat_v|vstar_v) = ' build/sink_vdsat/run.log
+
+# the trim mirror's unit, cascode and switch at code 15 on the schematic, at every corner and temperature
+mirror-op:
+	@rm -rf build/mirror_op && mkdir -p build/mirror_op
+	@for corner in tt ss ff; do for temp in -40 27 125; do \
+	  run=build/mirror_op/$$corner$$temp && mkdir -p $$run && \
+	  cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $$run/.spiceinit && \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner" > $$run/models.spice && \
+	  echo ".temp $$temp" > $$run/temp.spice && \
+	  (cd $$run && ngspice -b ../../../benches/checks/mirror_op.sp > run.log 2>&1) || exit 1; \
+	  echo "$$corner $$temp C: $$(grep -E '^v[a-z_0-9]+ = ' $$run/run.log | tr '\n' ' ')"; \
+	done; done
 
 clean:
 	rm -rf build target

@@ -31,6 +31,8 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub instances: Vec<Instance>,
     pub pins: Vec<Pin>,
+    /// Names of inner nets: text alone, on the label datatype, never a port.
+    pub labels: Vec<Pin>,
 }
 
 impl Cell {
@@ -50,6 +52,11 @@ impl Cell {
     pub fn add_pin(&mut self, net: &str, layer: Layer, rect: Rect) {
         self.add(layer, rect);
         self.pins.push(Pin { net: net.to_string(), layer, rect });
+    }
+
+    /// Names the net of the metal under the middle of `rect`, which must be drawn already.
+    pub fn add_label(&mut self, net: &str, layer: Layer, rect: Rect) {
+        self.labels.push(Pin { net: net.to_string(), layer, rect });
     }
 
     pub fn label_point(pin: &Pin) -> Point {

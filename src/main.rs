@@ -5,7 +5,7 @@ use tumbl::{check, desc};
 
 const USAGE: &str = "usage:
   tumbl build DESCRIPTION.toml [--out DIR]   write DIR/netlist, DIR/gds and DIR/lef views (DIR defaults to build)
-  tumbl check DESCRIPTION.toml LAYOUT.gds    geometry checks of a written cell: centroids, dummies and rings";
+  tumbl check DESCRIPTION.toml LAYOUT.gds    geometry checks of a written cell: centroids, dummies, resistors and rings";
 
 fn build(args: &[String]) -> Result<(), String> {
     let mut out = PathBuf::from("build");
@@ -40,6 +40,14 @@ fn check(args: &[String]) -> Result<bool, String> {
         }
         desc::Description::AbbaPair(pair) => {
             let report = check::check_pair_gds(layout.as_ref(), &pair)?;
+            (report.text(), report.passed())
+        }
+        desc::Description::TrimMirror(mirror) => {
+            let report = check::check_mirror_gds(layout.as_ref(), &mirror)?;
+            (report.text(), report.passed())
+        }
+        desc::Description::ResArray(array) => {
+            let report = check::check_res_gds(layout.as_ref(), &array)?;
             (report.text(), report.passed())
         }
     };

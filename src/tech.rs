@@ -28,6 +28,7 @@ pub enum Layer {
     Lvtn,
     Hvtp,
     Rpm,
+    Urpm,
     PolyRes,
     PrBoundary,
 }
@@ -41,7 +42,7 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 25] = [
+    pub const ALL: [Layer; 26] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -65,6 +66,7 @@ impl Layer {
         Layer::Lvtn,
         Layer::Hvtp,
         Layer::Rpm,
+        Layer::Urpm,
         Layer::PolyRes,
         Layer::PrBoundary,
     ];
@@ -95,6 +97,7 @@ impl Layer {
             Layer::Lvtn => (125, 44),
             Layer::Hvtp => (78, 44),
             Layer::Rpm => (86, 20),
+            Layer::Urpm => (79, 20),
             Layer::PolyRes => (66, 13),
             Layer::PrBoundary => (235, 4),
         }
@@ -284,14 +287,15 @@ pub struct Landing {
 pub const LANDINGS: [Landing; 1] = [Landing { cut: Layer::Via3, over: Layer::Capm }];
 
 /// Where `by` crosses `layer`, the crossed part carries no net: diff under
-/// poly is a channel, so a source and a drain are diff outside poly.
+/// poly is a channel, so a source and a drain are diff outside poly, and poly
+/// under the resistor marker is a resistor body, so its two heads are apart.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Channel {
     pub layer: Layer,
     pub by: Layer,
 }
 
-pub const CHANNELS: [Channel; 1] = [Channel { layer: Layer::Diff, by: Layer::Poly }];
+pub const CHANNELS: [Channel; 2] = [Channel { layer: Layer::Diff, by: Layer::Poly }, Channel { layer: Layer::Poly, by: Layer::PolyRes }];
 
 pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
 
@@ -400,6 +404,11 @@ pub mod mos {
     pub const OUTLINE_MARGIN: i64 = 500;
     /// A met3 jumper between two rails of one net, this far in from the right edge.
     pub const JUMPER_INSET: i64 = 500;
+    /// Met3 spines that join the rails of stacked rows: a via2 landing wide
+    /// with m3.2 to the next one.
+    pub const SPINE_PITCH: i64 = 700;
+    /// Right edge of the rows to the first spine.
+    pub const SPINE_GAP: i64 = 1000;
 }
 
 // metals: m2.1, m2.2, m3.1, m3.2 for wide metal, m4.1, m4.2 for wide metal, m5.1, m5.2
@@ -467,4 +476,53 @@ pub mod mim_array {
     pub const MIMCC_VIA4_MARGIN: i64 = 60;
     /// Largest plate that the routing was drawn for.
     pub const PLATE_MAX: i64 = 100_000;
+}
+
+// res_xhigh_po precision resistor
+/// The kit's resistor of 2 kOhm/sq, one model for each of its fixed widths.
+pub const XHIGH_MODEL: &str = "sky130_fd_pr__res_xhigh_po";
+/// Widths with a model of their own (res_xhigh_po_0p35 to _5p73), the only ones the kit allows.
+pub const XHIGH_WIDTHS: [i64; 5] = [350, 690, 1410, 2850, 5730];
+/// Least body length. Magic reads the body as stopping 80 nm short of each
+/// head's contacts and holds that part to P+ poly.1a, 0.35 um, in both directions.
+pub const XHIGH_LENGTH_MIN: i64 = 510;
+/// licon.1b and licon.1c, the one contact of a resistor head.
+pub const XHIGH_LICON_WIDTH: i64 = 190;
+pub const XHIGH_LICON_LENGTH: i64 = 2000;
+/// Between the contacts of one head. licon.2b asks 0.35 um; the kit's heads
+/// take 0.52 um, which gives the contact count that the head model was fitted to.
+pub const XHIGH_LICON_SPACE: i64 = 520;
+/// poly.2 between precision resistors, as Magic has it.
+pub const XHIGH_SPACE: i64 = 210;
+/// poly.9, resistor poly to diffusion or tap.
+pub const XHIGH_DIFF_SPACE: i64 = 480;
+/// rpm.3, urpm around the resistor poly.
+pub const URPM_ENCLOSURE: i64 = 200;
+/// urpm.1a and urpm.2
+pub const URPM_WIDTH: i64 = 1270;
+pub const URPM_SPACE: i64 = 840;
+/// rpm.4, psdm around the resistor poly.
+pub const XHIGH_PSDM_ENCLOSURE: i64 = 110;
+/// rpm.5, npc around the resistor poly.
+pub const XHIGH_NPC_ENCLOSURE: i64 = 95;
+
+/// The model of a kit width in nm, `None` for any other width.
+pub fn xhigh_model(width: i64) -> Option<String> {
+    XHIGH_WIDTHS.contains(&width).then(|| format!("{XHIGH_MODEL}_{}p{:02}", width / 1000, width % 1000 / 10))
+}
+
+/// Drawing sizes of the resistor array, chosen above the rules.
+pub mod res_array {
+    /// Between the bodies of neighbouring segments, above poly.2 of precision resistors.
+    pub const SEGMENT_GAP: i64 = 500;
+    /// Met2 rails of the channels between rows, with via.5a around a via.
+    pub const RAIL_HEIGHT: i64 = 330;
+    pub const RAIL_PITCH: i64 = 500;
+    /// Channel edge to the poly of the next row, clear of its urpm.
+    pub const ROW_CLEARANCE: i64 = 500;
+    /// Met1 from a head to its rail, a via landing wide.
+    pub const RISER_WIDTH: i64 = 320;
+    /// Half the met2 pitch either side of a met2 track, so that a pin at either
+    /// edge is centred on one when the outline is a whole number of pitches.
+    pub const PIN_LENGTH: i64 = 460;
 }

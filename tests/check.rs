@@ -351,3 +351,50 @@ fn missing_empty_and_garbled_layouts_fail() {
     assert!(check_gds(&text, &spec).is_err());
     std::fs::remove_dir_all(&dir).ok();
 }
+
+/// The VCMI decap as the generator writes it, with its description.
+fn decap() -> (ArraySpec, gds21::GdsLibrary) {
+    let Description::MimArray(array) = tumbl::desc::load("cells/dac_vcmi_decap.toml".as_ref()).unwrap() else {
+        panic!("a MiM array")
+    };
+    let views = tumbl::generate("cells/dac_vcmi_decap.toml".as_ref()).unwrap();
+    (ArraySpec::from_description(&array).unwrap(), gds21::GdsLibrary::from_bytes(views.gds).unwrap())
+}
+
+fn judge_decap(name: &str, lib: &gds21::GdsLibrary, spec: &ArraySpec) -> ArrayReport {
+    let path = std::env::temp_dir().join(format!("tumbl-check-{}-{name}.gds", std::process::id()));
+    lib.save(&path).unwrap();
+    let report = check_gds(&path, spec).unwrap();
+    std::fs::remove_file(&path).ok();
+    report
+}
+
+#[test]
+fn a_group_that_mirrors_itself_passes_as_a_decap() {
+    let (spec, lib) = decap();
+    let report = judge_decap("decap", &lib, &spec);
+    assert!(report.passed(), "{}", report.text());
+    assert_eq!(report.groups.len(), 1);
+    assert_eq!(report.groups[0].units, 8);
+    assert_eq!(report.pairs, 8);
+    assert_eq!(report.ring, 16);
+}
+
+#[test]
+fn a_decap_spine_cut_from_the_ring_leaves_its_bottom_plates_unnamed() {
+    // the met3 bars that join the bottom spine on VSS to the ring's corner units
+    let (spec, mut lib) = decap();
+    let (layer, datatype) = Layer::Met3.gds();
+    let mut dropped = 0;
+    for s in &mut lib.structs {
+        let before = s.elems.len();
+        s.elems.retain(|e| {
+            !matches!(e, gds21::GdsElement::GdsBoundary(b)
+                if (b.layer, b.datatype) == (layer, datatype) && b.xy[0].x < 10_000 && b.xy[2].y - b.xy[0].y == 2000)
+        });
+        dropped += before - s.elems.len();
+    }
+    assert_eq!(dropped, 2);
+    let report = judge_decap("decap_loose", &lib, &spec);
+    assert_eq!(report.failures.iter().filter(|f| f.contains("on VCMI/unnamed belongs to no group")).count(), 8, "{}", report.text());
+}

@@ -224,3 +224,89 @@ fn a_diode_and_a_mirror_build_and_pass_their_own_check() {
         assert_eq!(check.status.code(), Some(0), "{case}: {}", String::from_utf8_lossy(&check.stdout));
     }
 }
+
+#[test]
+fn a_mirror_row_that_joins_two_legs_is_refused() {
+    refused("mirror_shared_tail.toml", "units");
+}
+
+#[test]
+fn mirror_rows_of_unequal_length_are_refused() {
+    refused("mirror_ragged.toml", "units");
+}
+
+#[test]
+fn the_trim_mirror_passes_its_own_check() {
+    let (code, text) = build_and_check("ota_trim_mirror", "cells/ota_trim_mirror.toml");
+    assert_eq!(code, Some(0), "{text}");
+    assert!(text.ends_with("PASS\n"));
+}
+
+#[test]
+fn check_exits_one_on_a_mirror_leg_short_of_a_unit() {
+    let (code, text) = build_and_check("mirror_short_leg", "tests/cases/mirror_short_leg.toml");
+    assert_eq!(code, Some(1), "{text}");
+    assert!(text.contains("FAIL: the 4 leg (TRIM2) has 3 mirror units, not 4"), "{text}");
+}
+
+#[test]
+fn a_resistor_width_off_the_kit_list_is_refused() {
+    refused("res_width_off.toml", "w_um: 1.415 um is not one of the kit's res_xhigh_po widths");
+}
+
+#[test]
+fn a_resistor_under_the_least_length_is_refused() {
+    refused("res_too_short.toml", "l_um");
+}
+
+#[test]
+fn a_parallel_resistor_split_over_rows_is_refused() {
+    refused("res_parallel_split.toml", "rows[0]: the parallel resistor RA must lie whole in one row");
+}
+
+#[test]
+fn a_resistor_with_segments_left_over_is_refused() {
+    refused("res_unplaced.toml", "rows: RA has 2 of its 3 segments placed");
+}
+
+#[test]
+fn a_row_naming_no_resistor_is_refused() {
+    refused("res_unknown_resistor.toml", "rows[0]: 'RX' names no resistor");
+}
+
+#[test]
+fn a_resistor_that_cannot_turn_into_the_next_row_is_refused() {
+    refused("res_no_turn.toml", "rows: RA leaves row 0 at a bottom head and cannot reach row 1");
+}
+
+#[test]
+fn a_net_with_pins_on_two_edges_is_refused() {
+    refused("res_two_edges.toml", "resistor RB: a_edge puts B on the left edge");
+}
+
+#[test]
+fn the_narrowest_and_shortest_segments_build_and_pass_their_own_check() {
+    let (code, text) = build_and_check("res_small", "tests/cases/res_small.toml");
+    assert_eq!(code, Some(0), "{text}");
+    assert!(text.contains("resistor RB: C to D, 3 in series described, 3 found"), "{text}");
+    assert!(text.contains("resistor RC: E to F, 2 in parallel described, 2 found"), "{text}");
+}
+
+#[test]
+fn the_series_resistor_cell_passes_its_own_check() {
+    let (code, text) = build_and_check("dac_series_res", "cells/dac_series_res.toml");
+    assert_eq!(code, Some(0), "{text}");
+    assert!(text.ends_with("PASS\n"));
+}
+
+#[test]
+fn an_indexed_group_that_mirrors_itself_is_refused() {
+    refused("decap_indexed_self.toml", "group[0].mirror: an indexed group cannot mirror itself");
+}
+
+#[test]
+fn the_vcmi_decap_passes_its_own_check() {
+    let (code, text) = build_and_check("dac_vcmi_decap", "cells/dac_vcmi_decap.toml");
+    assert_eq!(code, Some(0), "{text}");
+    assert!(text.contains("group C: 8 units, centroid offset 0.0 nm"), "{text}");
+}

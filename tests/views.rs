@@ -18,7 +18,7 @@ fn overlap(a: &[f64; 4], b: &[f64; 4]) -> bool {
 }
 
 /// Every cell of the project with the number of its pins.
-const CELLS: [(&str, usize); 3] = [("dac_caparray", 35), ("ota_input_pair", 6), ("ota_sink_pair", 4)];
+const CELLS: [(&str, usize); 6] = [("dac_caparray", 35), ("ota_input_pair", 6), ("ota_sink_pair", 4), ("ota_trim_mirror", 7), ("dac_series_res", 59), ("dac_vcmi_decap", 2)];
 
 #[test]
 fn the_list_holds_every_cell() {

@@ -28,13 +28,15 @@ pub struct Gate {
     pub net: Option<String>,
     /// Nets of the diffusion on either side, `None` where no label reaches it.
     pub terminals: [Option<String>; 2],
+    /// The same two nets as traced pieces, whether labelled or not.
+    pub terminal_nets: [Option<usize>; 2],
     /// Why the gate has no source and drain, where it has not.
     pub fault: Option<String>,
     pub role: Option<Role>,
 }
 
 impl Gate {
-    fn describe(&self) -> String {
+    pub(crate) fn describe(&self) -> String {
         let name = |n: &Option<String>| n.clone().unwrap_or_else(|| "unnamed".into());
         format!(
             "gate at {} on {} between {} and {}",
@@ -131,7 +133,7 @@ fn intersection(a: &Rect, b: &Rect) -> Rect {
 }
 
 /// Diff under poly of the same placed cell, in touching groups, one for each gate.
-fn channels(flat: &Flat) -> Vec<Vec<Rect>> {
+pub(crate) fn channels(flat: &Flat) -> Vec<Vec<Rect>> {
     let on = |layer: Layer| flat.shapes.iter().filter(move |s| s.layer == layer);
     let mut groups: Vec<Vec<Rect>> = Vec::new();
     for diff in on(Layer::Diff) {
@@ -162,7 +164,7 @@ fn side_of(piece: &Rect, gate: &Rect) -> Option<usize> {
     }
 }
 
-fn gate(parts: &[Rect], diff: &[(usize, Rect)], nets: &mut Nets) -> Gate {
+pub(crate) fn gate(parts: &[Rect], diff: &[(usize, Rect)], nets: &mut Nets) -> Gate {
     let rect = parts.iter().copied().reduce(|a, b| a.union(&b)).expect("a gate has a channel");
     let (mut area, mut moment) = (0, (0, 0));
     for (k, r) in parts.iter().enumerate() {
@@ -177,13 +179,14 @@ fn gate(parts: &[Rect], diff: &[(usize, Rect)], nets: &mut Nets) -> Gate {
     let net = poly.first().and_then(|p| nets.name(*p));
 
     // source and drain: the diffusion on two opposite sides, one net on each
-    let mut sides: [Vec<Option<String>>; 4] = Default::default();
+    let mut sides: [Vec<(usize, Option<String>)>; 4] = Default::default();
     for r in parts {
         for (id, piece) in diff {
             if let Some(side) = side_of(piece, r) {
-                let name = nets.name(*id);
-                if !sides[side].contains(&name) {
-                    sides[side].push(name);
+                let root = nets.root(*id);
+                if !sides[side].iter().any(|(known, _)| *known == root) {
+                    let name = nets.name(*id);
+                    sides[side].push((root, name));
                 }
             }
         }
@@ -195,9 +198,12 @@ fn gate(parts: &[Rect], diff: &[(usize, Rect)], nets: &mut Nets) -> Gate {
         _ => None,
     }
     .filter(|(a, b)| sides[*a].len() == 1 && sides[*b].len() == 1);
-    let mut g = Gate { rect, area, moment, net, terminals: [None, None], fault: None, role: None };
+    let mut g = Gate { rect, area, moment, net, terminals: [None, None], terminal_nets: [None, None], fault: None, role: None };
     match pair {
-        Some((a, b)) => g.terminals = [sides[a][0].clone(), sides[b][0].clone()],
+        Some((a, b)) => {
+            g.terminals = [sides[a][0].1.clone(), sides[b][0].1.clone()];
+            g.terminal_nets = [Some(sides[a][0].0), Some(sides[b][0].0)];
+        }
         None => g.fault = Some(format!("{} has no source and drain on opposite sides", g.describe())),
     }
     g
@@ -227,7 +233,7 @@ fn off_rail(d: &AbbaPair) -> &str {
 
 /// Area-weighted centroid of `gates` minus the centre, in nm. The sums stay
 /// integers, so only the last division rounds.
-fn centroid(gates: &[&Gate], centre2: (i64, i64)) -> (f64, f64) {
+pub(crate) fn centroid(gates: &[&Gate], centre2: (i64, i64)) -> (f64, f64) {
     let area: i128 = gates.iter().map(|g| g.area as i128).sum();
     let mx: i128 = gates.iter().map(|g| g.moment.0).sum();
     let my: i128 = gates.iter().map(|g| g.moment.1).sum();

@@ -122,6 +122,35 @@ fn centre_in(band: &Rect, cut: &Rect) -> bool {
     2 * band.x0 <= c.x && c.x <= 2 * band.x1 && 2 * band.y0 <= c.y && c.y <= 2 * band.y1
 }
 
+/// Tap pieces that touch, gathered into separate loops.
+fn loops_of(on_net: &[Rect]) -> Vec<Vec<Rect>> {
+    let mut group: Vec<usize> = (0..on_net.len()).collect();
+    for a in 0..on_net.len() {
+        for b in 0..a {
+            if on_net[a].touches(&on_net[b]) {
+                let (from, to) = (group[a], group[b]);
+                group.iter_mut().filter(|g| **g == from).for_each(|g| *g = to);
+            }
+        }
+    }
+    let mut loops: Vec<Vec<Rect>> = Vec::new();
+    let mut seen: Vec<usize> = Vec::new();
+    for (k, g) in group.iter().enumerate() {
+        match seen.iter().position(|s| s == g) {
+            Some(at) => loops[at].push(on_net[k]),
+            None => {
+                seen.push(*g);
+                loops.push(vec![on_net[k]]);
+            }
+        }
+    }
+    loops
+}
+
+fn bounds(pieces: &[Rect]) -> Rect {
+    pieces.iter().copied().reduce(|a, b| a.union(&b)).unwrap_or(Rect::new(0, 0, 0, 0))
+}
+
 /// Tap rectangles of each ring. Rings that share a net take the separate
 /// loops of its tap, smallest first, one each.
 fn ring_taps(nets: &mut Nets, rings: &[Ring], failures: &mut Vec<String>) -> Vec<Vec<Rect>> {
@@ -141,26 +170,7 @@ fn ring_taps(nets: &mut Nets, rings: &[Ring], failures: &mut Vec<String>) -> Vec
             continue;
         }
 
-        let mut group: Vec<usize> = (0..on_net.len()).collect();
-        for a in 0..on_net.len() {
-            for b in 0..a {
-                if on_net[a].touches(&on_net[b]) {
-                    let (from, to) = (group[a], group[b]);
-                    group.iter_mut().filter(|g| **g == from).for_each(|g| *g = to);
-                }
-            }
-        }
-        let mut loops: Vec<Vec<Rect>> = Vec::new();
-        let mut seen: Vec<usize> = Vec::new();
-        for (k, g) in group.iter().enumerate() {
-            match seen.iter().position(|s| s == g) {
-                Some(at) => loops[at].push(on_net[k]),
-                None => {
-                    seen.push(*g);
-                    loops.push(vec![on_net[k]]);
-                }
-            }
-        }
+        let mut loops = loops_of(&on_net);
         if loops.len() != sharing.len() {
             failures.push(format!(
                 "the tap on {} makes {} separate pieces for {} rings, so a ring is open or missing",
@@ -170,8 +180,7 @@ fn ring_taps(nets: &mut Nets, rings: &[Ring], failures: &mut Vec<String>) -> Vec
             ));
             continue;
         }
-        let area = |pieces: &Vec<Rect>| pieces.iter().copied().reduce(|a, b| a.union(&b)).map_or(0, |r| r.area());
-        loops.sort_by_key(area);
+        loops.sort_by_key(|pieces| bounds(pieces).area());
         for (k, pieces) in sharing.iter().zip(loops) {
             taps[*k] = pieces;
         }
@@ -211,72 +220,97 @@ fn check_implants(flat: &Flat, kind: RingKind, name: &str, taps: &[Rect], failur
 pub fn check_rings(flat: &Flat, nets: &mut Nets, rings: &[Ring], failures: &mut Vec<String>) -> Vec<RingResult> {
     let diffusion: Vec<Rect> = flat.shapes.iter().filter(|s| s.layer == Layer::Diff).map(|s| s.rect).collect();
     let taps = ring_taps(nets, rings, failures);
-    let licons: Vec<Rect> = flat.shapes.iter().filter(|s| s.layer == Layer::Licon).map(|s| s.rect).collect();
-    let mcons: Vec<Rect> = flat.shapes.iter().filter(|s| s.layer == Layer::Mcon).map(|s| s.rect).collect();
-
     let mut results = Vec::new();
     for (i, ring) in rings.iter().enumerate() {
-        let name = title(ring.kind, &ring.net);
-        let mut result = RingResult { kind: ring.kind, net: ring.net.clone(), pieces: taps[i].len(), closed: false, contacted: 0 };
-        if taps[i].is_empty() {
-            failures.push(format!("{name} has no tap on its net"));
-            results.push(result);
-            continue;
-        }
-        check_implants(flat, ring.kind, &name, &taps[i], failures);
-
-        // closure
         let inner: Vec<(String, Rect)> = taps[..i]
             .iter()
             .zip(rings)
             .flat_map(|(pieces, r)| pieces.iter().map(move |p| (format!("tap of the {}", title(r.kind, &r.net)), *p)))
             .collect();
-        // a pin drawn over its own drawing is one item
-        let mut items: Vec<(String, Rect)> = Vec::new();
-        for item in diffusion.iter().map(|d| ("diffusion".to_string(), *d)).chain(inner) {
-            if !items.iter().any(|(_, r)| *r == item.1) {
-                items.push(item);
-            }
-        }
-        let grid = Grid::new(&taps[i], &items.iter().map(|(_, r)| *r).collect::<Vec<_>>());
-        let Some(hole) = grid.hole() else {
-            failures.push(format!("{name} is open"));
-            results.push(result);
-            continue;
-        };
-        result.closed = true;
-        for (what, r) in &items {
-            if !grid.holds(r) {
-                failures.push(format!("{what} at {} is not inside the {name}", at_um(r)));
-            }
-        }
-
-        // contacts on each side
-        let outer = taps[i].iter().copied().reduce(|a, b| a.union(&b)).expect("a ring has tap");
-        let sides = [
-            ("bottom", Rect::new(outer.x0, outer.y0, outer.x1, hole.y0)),
-            ("top", Rect::new(outer.x0, hole.y1, outer.x1, outer.y1)),
-            ("left", Rect::new(outer.x0, hole.y0, hole.x0, hole.y1)),
-            ("right", Rect::new(hole.x1, hole.y0, outer.x1, hole.y1)),
-        ];
-        for (side, band) in sides {
-            let licon = licons.iter().any(|c| centre_in(&band, c) && taps[i].iter().any(|t| t.overlaps(c)));
-            let mcon = mcons.iter().any(|c| {
-                centre_in(&band, c)
-                    && nets.overlapping(Layer::Li1, c).into_iter().any(|li| nets.name(li).as_deref() == Some(ring.net.as_str()))
-            });
-            for (cut, found) in [("licon", licon), ("mcon", mcon)] {
-                if !found {
-                    failures.push(format!("{name} has no {cut} on its {side} side"));
-                }
-            }
-            if licon && mcon {
-                result.contacted += 1;
-            }
-        }
-        results.push(result);
+        let items: Vec<(String, Rect)> = diffusion.iter().map(|d| ("diffusion".to_string(), *d)).chain(inner).collect();
+        results.push(judge(flat, nets, ring, &taps[i], &items, failures));
     }
     results
+}
+
+/// Judges rows that sit each in a ring of their own on one net: every row's
+/// diffusion must lie inside one closed loop of the net's tap.
+pub fn check_row_rings(flat: &Flat, nets: &mut Nets, ring: &Ring, rows: &[Vec<Rect>], failures: &mut Vec<String>) -> Vec<RingResult> {
+    let on_net: Vec<Rect> = nets
+        .pieces(Layer::Tap)
+        .into_iter()
+        .filter_map(|(id, r)| (nets.name(id).as_deref() == Some(ring.net.as_str())).then_some(r))
+        .collect();
+    let loops = loops_of(&on_net);
+    let mut results = Vec::new();
+    for row in rows {
+        let around = bounds(row);
+        let Some(pieces) = loops.iter().filter(|l| bounds(l).contains(&around)).min_by_key(|l| bounds(l).area()) else {
+            failures.push(format!("the row at {} has no {} around it", at_um(&around), title(ring.kind, &ring.net)));
+            results.push(RingResult { kind: ring.kind, net: ring.net.clone(), pieces: 0, closed: false, contacted: 0 });
+            continue;
+        };
+        let items: Vec<(String, Rect)> = row.iter().map(|d| ("diffusion".to_string(), *d)).collect();
+        results.push(judge(flat, nets, ring, pieces, &items, failures));
+    }
+    results
+}
+
+/// Closure, implant and contacts of one ring around `items`.
+fn judge(flat: &Flat, nets: &mut Nets, ring: &Ring, pieces: &[Rect], items: &[(String, Rect)], failures: &mut Vec<String>) -> RingResult {
+    let name = title(ring.kind, &ring.net);
+    let mut result = RingResult { kind: ring.kind, net: ring.net.clone(), pieces: pieces.len(), closed: false, contacted: 0 };
+    if pieces.is_empty() {
+        failures.push(format!("{name} has no tap on its net"));
+        return result;
+    }
+    check_implants(flat, ring.kind, &name, pieces, failures);
+
+    // closure; a pin drawn over its own drawing is one item
+    let mut unique: Vec<(String, Rect)> = Vec::new();
+    for item in items {
+        if !unique.iter().any(|(_, r)| *r == item.1) {
+            unique.push(item.clone());
+        }
+    }
+    let grid = Grid::new(pieces, &unique.iter().map(|(_, r)| *r).collect::<Vec<_>>());
+    let Some(hole) = grid.hole() else {
+        failures.push(format!("{name} is open"));
+        return result;
+    };
+    result.closed = true;
+    for (what, r) in &unique {
+        if !grid.holds(r) {
+            failures.push(format!("{what} at {} is not inside the {name}", at_um(r)));
+        }
+    }
+
+    // contacts on each side
+    let licons: Vec<Rect> = flat.shapes.iter().filter(|s| s.layer == Layer::Licon).map(|s| s.rect).collect();
+    let mcons: Vec<Rect> = flat.shapes.iter().filter(|s| s.layer == Layer::Mcon).map(|s| s.rect).collect();
+    let outer = bounds(pieces);
+    let sides = [
+        ("bottom", Rect::new(outer.x0, outer.y0, outer.x1, hole.y0)),
+        ("top", Rect::new(outer.x0, hole.y1, outer.x1, outer.y1)),
+        ("left", Rect::new(outer.x0, hole.y0, hole.x0, hole.y1)),
+        ("right", Rect::new(hole.x1, hole.y0, outer.x1, hole.y1)),
+    ];
+    for (side, band) in sides {
+        let licon = licons.iter().any(|c| centre_in(&band, c) && pieces.iter().any(|t| t.overlaps(c)));
+        let mcon = mcons.iter().any(|c| {
+            centre_in(&band, c)
+                && nets.overlapping(Layer::Li1, c).into_iter().any(|li| nets.name(li).as_deref() == Some(ring.net.as_str()))
+        });
+        for (cut, found) in [("licon", licon), ("mcon", mcon)] {
+            if !found {
+                failures.push(format!("{name} has no {cut} on its {side} side"));
+            }
+        }
+        if licon && mcon {
+            result.contacted += 1;
+        }
+    }
+    result
 }
 
 #[cfg(test)]

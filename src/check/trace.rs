@@ -181,6 +181,11 @@ impl Nets {
         self.names.get(&root).cloned()
     }
 
+    /// One piece that stands for the whole net of piece `id`.
+    pub fn root(&mut self, id: usize) -> usize {
+        self.sets.find(id)
+    }
+
     pub fn same_net(&mut self, a: usize, b: usize) -> bool {
         self.sets.find(a) == self.sets.find(b)
     }

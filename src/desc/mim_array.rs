@@ -25,7 +25,9 @@ pub struct Dummy {
 }
 
 /// Units that share a top plate net. An indexed group gives each unit its own
-/// bottom plate net, the bottom name followed by the unit's index.
+/// bottom plate net, the bottom name followed by the unit's index. A shared
+/// group may mirror itself, which keeps it on its one side, and may take the
+/// dummy net as its bottom, which makes its units capacitors to that net.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Group {
@@ -82,7 +84,11 @@ impl MimArray {
                 .iter()
                 .find(|o| o.token == g.mirror)
                 .ok_or_else(|| format!("{key}.mirror: '{}' names no group", g.mirror))?;
-            if mirror.mirror != g.token || mirror.indexed != g.indexed || mirror.side == g.side {
+            let own = mirror.token == g.token;
+            if own && g.indexed {
+                return Err(format!("{key}.mirror: an indexed group cannot mirror itself, since unit i must face unit i of another group"));
+            }
+            if !own && (mirror.mirror != g.token || mirror.indexed != g.indexed || mirror.side == g.side) {
                 return Err(format!(
                     "{key}.mirror: '{}' must mirror '{}' back, be indexed alike and leave on the other side",
                     g.mirror, g.token
@@ -94,7 +100,7 @@ impl MimArray {
                 }
             }
             nets.push(&g.top);
-            if !g.indexed {
+            if !g.indexed && g.bottom != self.dummy.net {
                 nets.push(&g.bottom);
             }
         }

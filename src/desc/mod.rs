@@ -2,14 +2,20 @@
 
 pub mod abba_pair;
 pub mod mim_array;
+pub mod res_array;
+pub mod trim_mirror;
 
 pub use abba_pair::{AbbaPair, Device, GateContacts, Ring, RingKind};
 pub use mim_array::{Dummy, Group, MimArray, Side, Unit};
+pub use res_array::{Connect, Edge, End, Entry, Piece, ResArray, Resistor};
+pub use trim_mirror::{Leg, Token, TrimMirror};
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Description {
     MimArray(MimArray),
     AbbaPair(AbbaPair),
+    TrimMirror(TrimMirror),
+    ResArray(ResArray),
 }
 
 impl Description {
@@ -17,12 +23,14 @@ impl Description {
         match self {
             Description::MimArray(d) => &d.cell,
             Description::AbbaPair(d) => &d.cell,
+            Description::TrimMirror(d) => &d.cell,
+            Description::ResArray(d) => &d.cell,
         }
     }
 }
 
 /// Primitives that a description may name.
-const BUILT: &[&str] = &["mim_array", "abba_pair"];
+const BUILT: &[&str] = &["mim_array", "abba_pair", "trim_mirror", "res_array"];
 
 pub fn parse(text: &str, source: &str) -> Result<Description, String> {
     let table: toml::Table = text.parse().map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
@@ -43,6 +51,18 @@ pub fn parse(text: &str, source: &str) -> Result<Description, String> {
                 toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
             pair.validate().map_err(|e| format!("{source}: {e}"))?;
             Description::AbbaPair(pair)
+        }
+        "trim_mirror" => {
+            let mirror: TrimMirror =
+                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+            mirror.validate().map_err(|e| format!("{source}: {e}"))?;
+            Description::TrimMirror(mirror)
+        }
+        "res_array" => {
+            let array: ResArray =
+                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+            array.validate().map_err(|e| format!("{source}: {e}"))?;
+            Description::ResArray(array)
         }
         other => {
             return Err(format!("{source}: primitive: unknown primitive '{other}', expected one of {}", BUILT.join(", ")))

@@ -72,6 +72,17 @@ fn gds_struct(cell: &Cell) -> Result<GdsStruct, String> {
             ..Default::default()
         }));
     }
+    for label in &cell.labels {
+        let datatype = label.layer.label_datatype().ok_or_else(|| format!("label {} is not on a layer that takes text", label.net))?;
+        let at = Cell::label_point(label);
+        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.net.clone(),
+            layer: label.layer.gds().0,
+            texttype: datatype,
+            xy: GdsPoint::new(coord(at.x)?, coord(at.y)?),
+            ..Default::default()
+        }));
+    }
     Ok(s)
 }
 

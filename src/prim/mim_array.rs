@@ -157,7 +157,7 @@ fn circuit(d: &MimArray, grid: &Grid, plate: i64) -> Circuit {
         circuit.ports.extend((0..count).map(|i| format!("{}{i}", g.bottom)));
     }
     circuit.ports.extend(d.groups.iter().map(|g| g.top.clone()));
-    circuit.ports.extend(d.groups.iter().filter(|g| !g.indexed).map(|g| g.bottom.clone()));
+    circuit.ports.extend(d.groups.iter().filter(|g| !g.indexed && g.bottom != d.dummy.net).map(|g| g.bottom.clone()));
     circuit.ports.push(d.dummy.net.clone());
 
     let size = vec![("w", um(plate)), ("l", um(plate))];
@@ -199,7 +199,18 @@ pub fn draw_array(top: &mut Cell, grid: &Grid, groups: &[Group], dummy: &str, ge
     draw_side_shields(top, grid, groups, geo);
     for spine in geo.left.iter().chain(&geo.right) {
         let rect = Rect::new(spine.x0, 0, spine.x1, geo.height);
-        top.add_pin(&spine.net, spine.layer, rect);
+        if spine.net != dummy {
+            top.add_pin(&spine.net, spine.layer, rect);
+            continue;
+        }
+        // a bottom spine on the dummy net joins the ring's corner units on
+        // met3 and leaves its pins to the ring's
+        top.add(spine.layer, rect);
+        let (x0, x1) = if spine.x1 < geo.x(0) { (spine.x0, geo.x(0)) } else { (geo.x(geo.cols - 1), spine.x1) };
+        for row in [0, geo.rows - 1] {
+            let y = geo.y(row);
+            top.add(Layer::Met3, Rect::new(x0, y - BRIDGE_WIDTH / 2, x1, y + BRIDGE_WIDTH / 2));
+        }
     }
 }
 

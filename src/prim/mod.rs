@@ -4,6 +4,9 @@
 pub mod abba_pair;
 pub mod built;
 pub mod mim_array;
+pub mod res_array;
+pub mod row_block;
+pub mod trim_mirror;
 
 pub use built::Built;
 
@@ -13,5 +16,7 @@ pub fn build(description: &Description) -> Result<Built, String> {
     match description {
         Description::MimArray(d) => mim_array::build(d),
         Description::AbbaPair(d) => abba_pair::build(d),
+        Description::TrimMirror(d) => trim_mirror::build(d),
+        Description::ResArray(d) => res_array::build(d),
     }
 }

@@ -58,6 +58,42 @@ class MatchDevices(unittest.TestCase):
         self.assertEqual(run("extracted.spice", schematic="absent.spice")[0], 2)
         self.assertIn("cannot read 'M5", run("garbled.spice")[1])
 
+    def test_resistors_in_series_match_whatever_their_inner_nets_are_called(self):
+        code, text = run("res_extracted.spice", schematic="res_schematic.spice")
+        self.assertEqual(code, 0, text)
+        self.assertIn("3 of 3 schematic devices found on their own nets, 2 shorted dummies", text)
+
+    def test_a_resistor_matches_with_its_ends_either_way(self):
+        # RSP0 is extracted from BP0 to RP0
+        code, text = run("res_extracted.spice", schematic="res_schematic.spice")
+        self.assertEqual(code, 0, text)
+        code, text = run("res_substrate_swapped.spice", schematic="res_schematic.spice")
+        self.assertEqual(code, 1, text)
+        self.assertIn("on RP0 BP0 VSS with w=1.41 l=10.12 is missing", text)
+
+    def test_a_resistor_length_just_past_the_tolerance_fails_and_one_inside_passes(self):
+        code, text = run("res_size_off.spice", schematic="res_schematic.spice")
+        self.assertEqual(code, 1, text)
+        self.assertIn("on BP1 RP1 VSS with w=1.41 l=10.1206 is not in the schematic", text)
+        self.assertEqual(run("res_size_inside.spice", schematic="res_schematic.spice")[0], 0)
+
+    def test_a_resistor_of_another_fixed_width_fails(self):
+        code, text = run("res_width_off.spice", schematic="res_schematic.spice")
+        self.assertEqual(code, 1, text)
+        self.assertIn("res_xhigh_po_0p69 on BP1 RP1 VSS with w=0.69 l=10.12 is not in the schematic", text)
+
+    def test_a_divider_leg_one_segment_short_fails(self):
+        code, text = run("res_leg_short.spice", schematic="res_schematic.spice")
+        self.assertEqual(code, 1, text)
+        self.assertIn("on VCMI VDD VSS with w=1.41 l=30.36 is missing", text)
+
+    def test_unreadable_resistors_cannot_pass(self):
+        for case in ("res_garbled.spice", "res_no_length.spice", "res_absent.spice"):
+            with self.subTest(case=case):
+                code, text = run(case, schematic="res_schematic.spice")
+                self.assertEqual(code, 2, text)
+        self.assertIn("'1O.12'", run("res_garbled.spice", schematic="res_schematic.spice")[1])
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,11 @@
+cell = "res_bad"
+primitive = "res_array"
+substrate = "VSS"
+w_um = 1.41
+l_um = 0.505
+rows = ["RA"]
+
+[[resistor]]
+name = "RA"
+a = "A"
+b = "B"

@@ -1,0 +1,17 @@
+cell = "res_bad"
+primitive = "res_array"
+substrate = "VSS"
+w_um = 1.41
+l_um = 10.12
+rows = ["RA RB"]
+
+[[resistor]]
+name = "RA"
+a = "A"
+b = "B"
+b_edge = "right"
+
+[[resistor]]
+name = "RB"
+a = "B"
+b = "C"

@@ -15,17 +15,17 @@ The compiler is layered, and a module imports only from the layers below it. The
 | base | `geom`, `tech` (layers, vias with their landings, rules and drawing sizes, track grids) |
 | data | `desc` (one file per primitive), `layout`, `netlist` |
 | output | `io` (GDS writer, GDS reader, LEF writer) |
-| drawing and placement | `draw` (cut arrays, the MOS finger row, the tap ring, the MiM unit), `place` (pattern slots, finger orders, channel tracks, spines) |
-| primitives | `prim`, one file per generator |
+| drawing and placement | `draw` (cut arrays, the MOS finger row, the tap ring, the MiM unit, the xhigh_po segment), `place` (pattern slots, finger orders, channel tracks, spines) |
+| primitives | `prim`, one file per generator, and `prim::row_block` (one finger row with its rails and rings) that the pair and the trim mirror share |
 | checks | `check`: the net tracer and one file per primitive check |
 
 The checks import only `geom`, `tech`, `desc` and `io::gds_read`, so they cannot share a mistake with a generator. A rule value or drawing size is a named constant in `tech`, never a number in a generator.
 
-Every transistor comes from the one finger row in `draw::mos`. It shares diffusion between two neighbouring fingers only where their adjoining terminals are one net and refuses any other row, so devices that meet on different nets are parted by a diffusion break with a dummy on each side. Every guard ring is the one ring in `draw::ring` around a finished core. The pair generator refuses fingers so wide that a diffusion would lie 15 um or more from the contacts of its innermost ring (LU.2 and LU.3).
+Every transistor comes from the one finger row in `draw::mos`. It shares diffusion between two neighbouring fingers only where their adjoining terminals are one net and refuses any other row, so devices that meet on different nets are parted by a diffusion break with a dummy on each side. Every guard ring is the one ring in `draw::ring` around a finished core. The row block refuses fingers so wide that a diffusion would lie 15 um or more from the contacts of its innermost ring (LU.2 and LU.3). The trim mirror stacks one block for each of its rows and joins the rails of every net that appears in more than one row with a met3 spine. Its inner nets, such as the tail node of each leg, carry text labels on the label datatype and never pins, so that an extraction names them and the abstract leaves them out.
 
 ## Checks of our own
 
-The geometry checks (`tumbl check`, run by `make check-geometry`) read the written GDS and never the compiler's memory. They are product code with tests in `tests/check.rs` (the MiM array) and `tests/check_pair.rs` (the pairs and rings): a case just past each limit and one just inside it, the worst case found in either order, missing, empty and garbled input, and one case compared with a hand calculation. A check that cannot run exits with 2, a check that fails with 1.
+The geometry checks (`tumbl check`, run by `make check-geometry`) read the written GDS and never the compiler's memory. They are product code with tests in `tests/check.rs` (the MiM array), `tests/check_pair.rs` (the pairs and rings), `tests/check_mirror.rs` (the trim mirror) and `tests/check_res.rs` (the resistor array): a case just past each limit and one just inside it, the worst case found in either order, missing, empty and garbled input, and one case compared with a hand calculation. A check that cannot run exits with 2, a check that fails with 1.
 
 Two more checks read the views as the codec team will. `make check-magic` reads each GDS into Magic with the kit's rc file alone, extracts it flat and compares every device with the schematic (`scripts/match_devices.py`). `make check-openroad` places each LEF with OpenROAD's macro placer and fails on its warning MPL-0002, a pin off the track grid (`scripts/place_macro.py`). Their tests are in `tests/python/` and run with the standard library's unittest (`make check-python`).
 

@@ -2,7 +2,7 @@
 
 TUMBL compiles matched SKY130 layout from tiled unit cells. One TOML description of a cell gives its SPICE netlist, its GDS and its LEF abstract, through the Rust compiler `tumbl`. Its first product is the analog half of a 15-level third-order delta-sigma audio DAC: a fully differential DCT-SRC stage (`dac_stage`) at 2.8224 MHz with 14 MiM units per side driven by DWA, a folded-cascode OTA with switched-capacitor CMFB and a 4-bit bias trim.
 
-Three cells are built and pass the DRC, LVS, PEX and LEF checks of the sign-off: the MiM unit array `dac_caparray`, and the OTA's input pair `ota_input_pair` and fold sinks `ota_sink_pair`, each an ABBA pair inside its guard rings. The sign-off as a whole is open. The rest of the OTA, the trim mirror, the switches and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
+Six cells are built and pass the DRC, LVS, PEX and LEF checks of the sign-off: the MiM unit array `dac_caparray`, the OTA's input pair `ota_input_pair` and fold sinks `ota_sink_pair` (each an ABBA pair inside its guard rings), the OTA's trim mirror `ota_trim_mirror`, the series resistors and VCMI divider `dac_series_res`, and the VCMI decoupling `dac_vcmi_decap`. The sign-off as a whole is open. The rest of the OTA, the switches and drivers and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
 
 ## Set-up
 
@@ -15,11 +15,13 @@ Other targets:
 |---|---|
 | `make views` | writes `build/netlist`, `build/gds` and `build/lef` for every description in `cells/` |
 | `make update-views` | copies the built netlists and LEF into `netlist/` and `lef/`, which are committed |
-| `make check-geometry` | the geometry checks of every written GDS: centroids and dummies of the MiM array and of each pair, and guard-ring closure |
+| `make check-geometry` | the geometry checks of every written GDS: centroids and dummies of the MiM array and of each pair, leg counts, leg centroids and row dummies of the trim mirror, dummies, widths and resistors of the resistor array, and guard-ring closure |
 | `make check-magic` | a plain Magic read and flat extraction of each GDS, with every device compared with the schematic |
 | `make check-openroad` | OpenROAD's macro placer on each LEF with the kit's technology LEF, which fails on pins off the track grid |
 | `make check-python` | the tests of the Python scripts |
 | `make bench-compile` | median of 5 whole-process runs of `tumbl build cells/dac_caparray.toml` |
+| `make sink-vdsat` | the fold sink's BSIM vdsat beside 2 Id / gm at 155 uA, ss, 125 C, on the schematic |
+| `make mirror-op` | the trim mirror's unit, cascode and switch at code 15 on the schematic, at every corner and temperature |
 | `make lock` | copies the locked specification from the shared folder |
 
 ## Tools
