@@ -521,6 +521,105 @@ offset servo, the factor of the gm measurements, and six further sizes
 (pfet and nfet, L from 0.15 to 8 um, both gate ends, a cascode pair with
 breaks and a single device) through DRC, LVS and LEF.
 
+Review of the trim mirror and the resistor array
+------------------------------------------------
+
+The change that added the trim mirror, the res_xhigh_po array, the VCMI
+divider and decap, their checks, their testbenches and the two trim-leg
+faults (commit fb67378) went through one fresh review that had only the
+issue text, the plan's Circuits, Layout compiler and Verification sections
+and the change. The review ran the cargo, Python and geometry tests in a
+scratch clone, the schematic testbenches of both cells at tt, 40 schematic
+mismatch samples of the mirror and the fault ``trim_leg_dropped`` on the
+schematic. It did not run DRC, LVS, PEX or the extracted corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Identifier
+     - Finding
+     - Severity
+     - State
+   * - M1
+     - The cascodes stood in leg blocks from left to right, so they were not
+       common-centroid, and the check took the centroids of the units
+       alone. In the self-cascode the unit runs in triode and a 1 mV gate
+       offset on a cascode moves its leg by 0.26 %.
+     - serious
+     - Fixed. Each leg's cascodes are split into two groups placed
+       symmetrically about the cascode row centre, with the single cascode
+       of the 1 leg in the middle, and every row is centred on one axis.
+       The check also judges each leg's cascode centroid against the
+       reference cascodes'. The cargo test
+       ``the_cascodes_of_a_leg_off_the_reference_cascodes_fail`` holds it.
+   * - M2
+     - The mirror note called the unit's state the edge of saturation where
+       it is a self-cascode with the unit in triode, and no testbench drove
+       the mirror into a pfet diode, the load that the OTA gives it.
+     - minor
+     - Fixed. The note describes the composite device and its output
+       resistance, and ``mirror_compliance`` drives a pfet_01v8 diode of
+       4 x 10 / 1 um at code 8 (stretch rows ``trim_diode_current`` and
+       ``trim_diode_vout``).
+   * - M3
+     - No row held the absolute current, since ``trim_step_dnl`` is taken
+       against the code 0 current, so a wrong count of reference units
+       scaled every code and passed.
+     - minor
+     - Fixed. The project's own binding row ``trim_mid_current`` holds the
+       code 8 current between 28.5 and 31.5 uA, which 7 reference units
+       (34.3 uA) fail.
+   * - M4
+     - The centroid case past the 5 nm limit was at 10 nm.
+     - minor
+     - Fixed. The cargo test
+       ``two_of_sixteen_units_moved_by_80_nm_pass_and_by_85_nm_fail`` takes
+       5.0 nm and 5.3125 nm.
+   * - M5
+     - The resistor check took the width of a body from the bounding box of
+       its poly under the marker, so a body with a neck or a gap passed.
+     - minor
+     - Fixed. A body must be one rectangle of poly. The cargo test
+       ``a_body_with_a_neck_is_no_segment_of_one_width`` holds it.
+   * - M6
+     - The series_res rows at -40 and 125 C pass on figures that the note
+       says are wrong, because ngspice leaves out the temperature
+       coefficients of the res_xhigh_po body.
+     - minor
+     - Open. The pending row ``miss:xhigh_po_tempco`` lists it, the rows are
+       stretch rows, and the note gives the hand figures with the
+       coefficients.
+   * - M7
+     - The decap was sized from the divider's Thevenin resistance alone. In
+       PHI1 it shares charge with about 7 pF of top plates and recovers in
+       about 1 us, longer than a clock period.
+     - note
+     - Open. The decap note says so, and the effect is to be judged with
+       the switches and the OTA in ``dac_core``.
+   * - M8
+     - The patch of ``trim_leg_dropped`` said that code 3 to 4 adds no
+       current, where it adds about a tenth of a step.
+     - note
+     - Fixed.
+   * - M9
+     - Several figures named no run, two sign-off claims rested on
+       configurations that are not committed, and the notes named files and
+       told the history of a case.
+     - note
+     - Fixed. The figures name the sign-off run of the commit that made
+       them, the scratch runs are said to be scratch runs outside CI, and
+       the file names and history are gone.
+
+The review found no failing case in the point symmetry and end dummies of
+the mirror rows, the switch drop, the schematic figures of both notes at tt,
+the 40 schematic mismatch samples, the hand calculations of R_s, its head
+and body terms, the temperature coefficients, the Thevenin resistance and
+the 30.0 uA at code 8, the failure paths of the three testbenches, the
+guard of the two MiM faults on the array width, and the refactored pair,
+ring check and device matcher, whose old cells build to the same GDS,
+netlists and LEF.
+
 Checked without a failing case
 ------------------------------
 

@@ -100,6 +100,45 @@ fn a_single_unit_five_nm_off_passes_and_ten_nm_fails() {
 }
 
 #[test]
+fn two_of_sixteen_units_moved_by_80_nm_pass_and_by_85_nm_fail() {
+    // gates 2 and 3 of the bottom row are units of the fixed leg: 80 / 16 = 5.0 nm and
+    // 85 / 16 = 5.3 nm; no gate moves far enough to touch a contact
+    let d = description("cells/ota_trim_mirror.toml");
+    let both = |first: i64, second: i64| {
+        move |cell: &mut Cell| {
+            shift(0, 2, first)(cell);
+            shift(0, 3, second)(cell);
+        }
+    };
+    let inside = judge("eighty", &d, both(40, 40));
+    assert!(inside.passed(), "{}", inside.text());
+    assert_eq!(offset(&inside, Leg::Fixed), 5.0);
+    let past = judge("eighty_five", &d, both(40, 45));
+    assert_eq!(offset(&past, Leg::Fixed), 5.3125);
+    assert!(fails_with(&past, "the centroid of the fixed leg lies 5.3 nm"), "{}", past.text());
+}
+
+#[test]
+fn the_cascodes_of_a_leg_off_the_reference_cascodes_fail() {
+    // the cascode row is row 3, and its middle gate is the one cascode of the 1 leg
+    let d = description("cells/ota_trim_mirror.toml");
+    let middle = |cell: &Cell| gate_polys(cell)[3].len() / 2;
+    let inside = judge("cascode_five", &d, |cell: &mut Cell| {
+        let gate = middle(cell);
+        shift(3, gate, 5)(cell)
+    });
+    assert!(inside.passed(), "{}", inside.text());
+    let past = judge("cascode_ten", &d, |cell: &mut Cell| {
+        let gate = middle(cell);
+        shift(3, gate, 10)(cell)
+    });
+    let leg = past.legs.iter().find(|l| l.leg == Leg::Trim(0)).unwrap();
+    assert_eq!(leg.cascode_offset, Some(10.0));
+    assert_eq!(leg.offset, Some(0.0));
+    assert!(fails_with(&past, "the centroid of the cascodes of the 1 leg (TRIM0) lies 10.0 nm"), "{}", past.text());
+}
+
+#[test]
 fn one_of_two_units_moved_moves_its_leg_by_half_as_much() {
     // worked by hand: two equal gates, one moved by 30 nm, put their centroid 15 nm off
     let report = judge("half", &description("cells/ota_trim_mirror.toml"), shift(MIDDLE, TWO, 30));

@@ -34,10 +34,12 @@ struct Seg {
     width: i64,
     /// Marker ends moved inward, bottom and top.
     trim: (i64, i64),
+    /// The upper half of the body 0.2 um narrower than the lower half.
+    neck: bool,
 }
 
 fn seg(bottom: &'static str, top: &'static str) -> Seg {
-    Seg { bottom, top, width: WIDTH, trim: (0, 0) }
+    Seg { bottom, top, width: WIDTH, trim: (0, 0), neck: false }
 }
 
 fn dummy() -> Seg {
@@ -76,7 +78,12 @@ fn draw_cell(name: &str, d: &Drawing) -> Cell {
         for (c, s) in row.iter().enumerate() {
             let x = c as i64 * PITCH;
             let poly = Rect::new(x, y - HEAD, x + s.width, y + LENGTH + HEAD);
-            top.add(Layer::Poly, poly);
+            if s.neck {
+                top.add(Layer::Poly, Rect::new(x, poly.y0, x + s.width, y + LENGTH / 2));
+                top.add(Layer::Poly, Rect::new(x, y + LENGTH / 2, x + s.width - 200, poly.y1));
+            } else {
+                top.add(Layer::Poly, poly);
+            }
             top.add(Layer::PolyRes, Rect::new(x, y + s.trim.0, x + s.width, y + LENGTH - s.trim.1));
             let bottom = Rect::new(x + 80, y - 2000, x + s.width - 80, y);
             let upper = Rect::new(x + 80, y + LENGTH, x + s.width - 80, y + LENGTH + 2000);
@@ -189,6 +196,13 @@ fn a_width_one_grid_step_off_the_list_fails() {
     let on = judge("on", &with(0, 1, Seg { width: WIDTH, ..seg("B", "A") }));
     assert!(on.passed(), "{}", on.text());
     assert_eq!(on.worst_width.0, 0);
+}
+
+#[test]
+fn a_body_with_a_neck_is_no_segment_of_one_width() {
+    // the bounding box of the two poly pieces is 1.41 um wide, the upper half only 1.21 um
+    let report = judge("neck", &with(0, 1, Seg { neck: true, ..seg("B", "A") }));
+    assert!(fails_with(&report, "is not one rectangle of poly"), "{}", report.text());
 }
 
 #[test]

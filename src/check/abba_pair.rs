@@ -148,7 +148,7 @@ pub(crate) fn channels(flat: &Flat) -> Vec<Vec<Rect>> {
 }
 
 /// Side of `gate` that `piece` shares an edge with: left, right, below, above.
-fn side_of(piece: &Rect, gate: &Rect) -> Option<usize> {
+pub(crate) fn side_of(piece: &Rect, gate: &Rect) -> Option<usize> {
     let beside = piece.y0 < gate.y1 && gate.y0 < piece.y1;
     let over = piece.x0 < gate.x1 && gate.x0 < piece.x1;
     if beside && piece.x1 == gate.x0 {

@@ -5,6 +5,7 @@
 
 use std::collections::HashMap;
 
+use crate::check::abba_pair::side_of;
 use crate::check::ring::{at_um, check_rings, RingResult};
 use crate::check::trace::Nets;
 use crate::desc::{Connect, ResArray, Ring, RingKind};
@@ -126,23 +127,6 @@ fn markers(flat: &Flat) -> Vec<(usize, Rect)> {
     groups
 }
 
-/// Side of `body` that `piece` shares an edge with: left, right, below, above.
-fn side_of(piece: &Rect, body: &Rect) -> Option<usize> {
-    let beside = piece.y0 < body.y1 && body.y0 < piece.y1;
-    let over = piece.x0 < body.x1 && body.x0 < piece.x1;
-    if beside && piece.x1 == body.x0 {
-        Some(0)
-    } else if beside && piece.x0 == body.x1 {
-        Some(1)
-    } else if over && piece.y1 == body.y0 {
-        Some(2)
-    } else if over && piece.y0 == body.y1 {
-        Some(3)
-    } else {
-        None
-    }
-}
-
 fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
     let r = Rect::new(a.x0.max(b.x0), a.y0.max(b.y0), a.x1.min(b.x1), a.y1.min(b.y1));
     a.overlaps(b).then_some(r)
@@ -156,16 +140,22 @@ fn segments(flat: &Flat, nets: &mut Nets, d: &ResArray, failures: &mut Vec<Strin
     let heads = nets.pieces(Layer::Poly);
     let mut found = Vec::new();
     for (placement, marker) in markers(flat) {
-        let body = flat
+        let pieces: Vec<Rect> = flat
             .shapes
             .iter()
             .filter(|s| s.layer == Layer::Poly && s.placement == placement)
             .filter_map(|s| intersection(&s.rect, &marker))
-            .reduce(|a, b| a.union(&b));
-        let Some(body) = body else {
+            .collect();
+        let Some(body) = pieces.iter().copied().reduce(|a, b| a.union(&b)) else {
             failures.push(format!("the resistor marker at {} lies over no poly", at_um(&marker)));
             continue;
         };
+        // a neck or a gap would leave its bounding box wider than the body
+        let covered: i64 = (0..pieces.len()).map(|k| subtract(&pieces[k], &pieces[..k]).iter().map(|r| r.area()).sum::<i64>()).sum();
+        if covered != body.area() {
+            failures.push(format!("the resistor body at {} is not one rectangle of poly", at_um(&body)));
+            continue;
+        }
         let mut sides: [Vec<(usize, Rect)>; 4] = Default::default();
         for (id, piece) in &heads {
             if let Some(side) = side_of(piece, &body) {

@@ -38,6 +38,8 @@ pub struct LegResult {
     pub switches: usize,
     /// Distance of the units' centroid from the reference's, in nm.
     pub offset: Option<f64>,
+    /// Distance of the cascodes' centroid from the reference cascodes', in nm.
+    pub cascode_offset: Option<f64>,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -63,6 +65,9 @@ impl MirrorReport {
             out += &format!("leg {}: {} units, {} cascodes, {} switches", leg.leg.token(), leg.units, leg.cascodes, leg.switches);
             if let Some(offset) = leg.offset {
                 out += &format!(", centroid {offset:.1} nm from the reference's");
+            }
+            if let Some(offset) = leg.cascode_offset {
+                out += &format!(", cascodes {offset:.1} nm from the reference's");
             }
             out += "\n";
         }
@@ -183,10 +188,17 @@ pub fn check_mirror(flat: &Flat, d: &TrimMirror) -> Result<MirrorReport, String>
 
     // counts and centroids
     let of = |part: Part| -> Vec<&Gate> { gates.iter().zip(&parts).filter(|(_, p)| **p == Some(part)).map(|(g, _)| g).collect() };
-    let reference = of(Part::Unit(Leg::Reference));
-    let origin = (!reference.is_empty()).then(|| centroid(&reference, (0, 0)));
+    let origin_of = |part: Part| {
+        let members = of(part);
+        (!members.is_empty()).then(|| centroid(&members, (0, 0)))
+    };
+    let (origin, cascode_origin) = (origin_of(Part::Unit(Leg::Reference)), origin_of(Part::Cascode(Leg::Reference)));
+    let apart = |part: Part, from: Option<(f64, f64)>| match (from, origin_of(part)) {
+        (Some(o), Some(c)) => Some((c.0 - o.0).hypot(c.1 - o.1)),
+        _ => None,
+    };
     for leg in d.legs() {
-        let units = of(Part::Unit(leg));
+        let units = of(Part::Unit(leg)).len();
         let cascodes = of(Part::Cascode(leg)).len();
         let switches = match leg {
             Leg::Trim(bit) => of(Part::Switch(bit)).len(),
@@ -196,8 +208,8 @@ pub fn check_mirror(flat: &Flat, d: &TrimMirror) -> Result<MirrorReport, String>
             Leg::Trim(bit) => 1 << bit,
             _ => d.count(leg),
         };
-        if units.len() != weight {
-            report.failures.push(format!("{} has {} mirror units, not {weight}", name_of(leg, d), units.len()));
+        if units != weight {
+            report.failures.push(format!("{} has {units} mirror units, not {weight}", name_of(leg, d)));
         }
         if cascodes != weight {
             report.failures.push(format!("{} has {cascodes} cascodes, not {weight}", name_of(leg, d)));
@@ -205,23 +217,20 @@ pub fn check_mirror(flat: &Flat, d: &TrimMirror) -> Result<MirrorReport, String>
         if matches!(leg, Leg::Trim(_)) && switches != 2 * weight {
             report.failures.push(format!("{} has {switches} switch fingers, not {}", name_of(leg, d), 2 * weight));
         }
-        let offset = match (origin, units.is_empty()) {
-            (Some(o), false) if leg != Leg::Reference => {
-                let c = centroid(&units, (0, 0));
-                Some((c.0 - o.0).hypot(c.1 - o.1))
+        let reference = leg == Leg::Reference;
+        let offset = apart(Part::Unit(leg), origin).filter(|_| !reference);
+        let cascode_offset = apart(Part::Cascode(leg), cascode_origin).filter(|_| !reference);
+        for (what, found) in [("", offset), ("the cascodes of ", cascode_offset)] {
+            let Some(found) = found else { continue };
+            let place = format!("{what}{}", name_of(leg, d));
+            if found > report.worst.0 || report.worst.1.is_empty() {
+                report.worst = (found, place.clone());
             }
-            _ => None,
-        };
-        if let Some(offset) = offset {
-            let place = name_of(leg, d);
-            if offset > report.worst.0 || report.worst.1.is_empty() {
-                report.worst = (offset, place.clone());
-            }
-            if offset > CENTROID_LIMIT_NM {
-                report.failures.push(format!("the centroid of {place} lies {offset:.1} nm from the reference's, which exceeds {CENTROID_LIMIT_NM} nm"));
+            if found > CENTROID_LIMIT_NM {
+                report.failures.push(format!("the centroid of {place} lies {found:.1} nm from the reference's, which exceeds {CENTROID_LIMIT_NM} nm"));
             }
         }
-        report.legs.push(LegResult { leg, units: units.len(), cascodes, switches, offset });
+        report.legs.push(LegResult { leg, units, cascodes, switches, offset, cascode_offset });
     }
 
     report.rings = check_row_rings(flat, &mut nets, &d.ring(), &row_diffusion, &mut report.failures);

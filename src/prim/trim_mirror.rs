@@ -4,7 +4,7 @@
 
 use crate::desc::{Leg, Token, TrimMirror};
 use crate::draw::mos::{Finger, GateEnds, Role, Slot};
-use crate::geom::Rect;
+use crate::geom::{Rect, GRID};
 use crate::layout::{Cell, Library};
 use crate::netlist::{um, Circuit};
 use crate::prim::built::Built;
@@ -20,6 +20,7 @@ const PIN_LENGTH: i64 = 460;
 pub const SWITCH_FINGERS_PER_UNIT: usize = 2;
 
 /// A finger and the name stem of its device, `None` for a dummy.
+#[derive(Clone)]
 pub struct Placed {
     pub slot: Slot,
     pub stem: Option<String>,
@@ -106,22 +107,44 @@ fn groups_row(d: &TrimMirror, groups: Vec<Vec<Placed>>) -> Vec<Placed> {
     row
 }
 
-/// One cascode for each unit of every leg, the legs apart.
-pub fn cascode_row(d: &TrimMirror) -> Vec<Placed> {
-    let groups = d
-        .legs()
-        .into_iter()
-        .map(|leg| {
-            let (tail, drain) = (d.tail_net(leg), d.drain_net(leg));
-            (0..d.weight(leg))
-                .map(|i| {
-                    let (left, right) = if i % 2 == 0 { (&tail, &drain) } else { (&drain, &tail) };
-                    Placed { slot: finger(Role::A, &d.input, left, right), stem: Some(stem("C", leg)) }
-                })
-                .collect()
-        })
-        .collect();
-    groups_row(d, groups)
+/// One cascode for each unit of every leg, in groups parted by breaks and
+/// placed symmetrically about the row centre: each leg's cascodes split into
+/// two halves on either side, and the one leg of odd weight whole in the middle.
+pub fn cascode_row(d: &TrimMirror) -> Result<Vec<Placed>, String> {
+    let group = |leg: Leg, count: usize| -> Vec<Placed> {
+        let (tail, drain) = (d.tail_net(leg), d.drain_net(leg));
+        (0..count)
+            .map(|i| {
+                let (left, right) = if i % 2 == 0 { (&tail, &drain) } else { (&drain, &tail) };
+                Placed { slot: finger(Role::A, &d.input, left, right), stem: Some(stem("C", leg)) }
+            })
+            .collect()
+    };
+
+    // smallest legs nearest the middle
+    let mut middle: Option<(Leg, Vec<Placed>)> = None;
+    let mut halves: Vec<Vec<Placed>> = Vec::new();
+    let mut legs: Vec<Leg> = (0..d.trim.len()).map(Leg::Trim).collect();
+    legs.extend([Leg::Reference, Leg::Fixed]);
+    for leg in legs {
+        let count = d.weight(leg);
+        if count % 2 == 1 {
+            if let Some((other, _)) = &middle {
+                return Err(format!(
+                    "the {} and the {} leg both have an odd number of units, and only one can sit in the middle of the cascode row",
+                    other.token(),
+                    leg.token()
+                ));
+            }
+            middle = Some((leg, group(leg, count)));
+        } else if count > 0 {
+            halves.push(group(leg, count / 2));
+        }
+    }
+    let mut groups: Vec<Vec<Placed>> = halves.iter().rev().cloned().collect();
+    groups.extend(middle.map(|(_, g)| g));
+    groups.extend(halves);
+    Ok(groups_row(d, groups))
 }
 
 /// The switches of the trim legs, smallest first, each between its leg's drain and the output.
@@ -166,7 +189,7 @@ pub fn build(d: &TrimMirror) -> Result<Built, String> {
     for (k, row) in mirror_rows.into_iter().enumerate().rev() {
         rows.push((format!("mirror row {k}"), mirror_size, row));
     }
-    rows.push(("cascode row".into(), d.cascode.nm("cascode")?, cascode_row(d)));
+    rows.push(("cascode row".into(), d.cascode.nm("cascode")?, cascode_row(d)?));
     rows.push(("switch row".into(), d.switch.nm("switch")?, switch_row(d)));
     let mut order: Vec<String> = d.legs().into_iter().map(|leg| d.tail_net(leg)).collect();
     order.extend(d.legs().into_iter().map(|leg| d.drain_net(leg)));
@@ -177,10 +200,10 @@ pub fn build(d: &TrimMirror) -> Result<Built, String> {
         rows[..count].iter().flat_map(|(_, _, row)| row.iter().map(|p| Placed { slot: p.slot.clone(), stem: None })).collect();
     let mirror_rails = rails_of(&all_mirror, &order, &d.ground);
 
-    // each row in its own ring, stacked with their left edges at x = 0
+    // each row in its own ring, stacked and centred on one vertical axis, so
+    // that the cascodes and the units share the centre of their arrangement
     let ring = [d.ring()];
     let mut blocks: Vec<Block> = Vec::new();
-    let mut y = 0;
     for (i, (name, (width, length), row)) in rows.iter().enumerate() {
         let slots: Vec<Slot> = row.iter().map(|p| p.slot.clone()).collect();
         let rails = if i < count { mirror_rails.clone() } else { rails_of(row, &order, &d.ground) };
@@ -193,8 +216,13 @@ pub fn build(d: &TrimMirror) -> Result<Built, String> {
             rails: &rails,
             rings: &ring,
         };
-        let mut block = build_block(name, &spec).map_err(|e| format!("{name}: {e}"))?;
-        let (dx, dy) = (-block.outline.x0, y - block.outline.y0);
+        blocks.push(build_block(name, &spec).map_err(|e| format!("{name}: {e}"))?);
+    }
+    let widest = blocks.iter().map(|b| b.outline.width()).max().expect("rows exist");
+    let mut y = 0;
+    for block in &mut blocks {
+        let inset = (widest - block.outline.width()) / 2 / GRID * GRID;
+        let (dx, dy) = (inset - block.outline.x0, y - block.outline.y0);
         shift(&mut block.cell, dx, dy);
         block.outline = block.outline.translate(dx, dy);
         for rail in &mut block.rails {
@@ -205,7 +233,6 @@ pub fn build(d: &TrimMirror) -> Result<Built, String> {
             *jumper = (jumper.0 + dx, jumper.1 + dy, jumper.2 + dy);
         }
         y = block.outline.y1;
-        blocks.push(block);
     }
 
     // a spine for each net with rails in more than one row, right of every row
