@@ -559,7 +559,7 @@ schematic. It did not run DRC, LVS, PEX or the extracted corners.
        the mirror into a pfet diode, the load that the OTA gives it.
      - minor
      - Fixed. The note describes the composite device and its output
-       resistance, and ``mirror_compliance`` drives a pfet_01v8 diode of
+       resistance, and ``mirror_load`` drives a pfet_01v8 diode of
        4 x 10 / 1 um at code 8 (stretch rows ``trim_diode_current`` and
        ``trim_diode_vout``).
    * - M3

@@ -140,7 +140,7 @@ fn the_cascodes_of_a_leg_off_the_reference_cascodes_fail() {
 
 #[test]
 fn one_of_two_units_moved_moves_its_leg_by_half_as_much() {
-    // worked by hand: two equal gates, one moved by 30 nm, put their centroid 15 nm off
+    // two equal gates, one moved by 30 nm, put their centroid 30 / 2 = 15 nm off
     let report = judge("half", &description("cells/ota_trim_mirror.toml"), shift(MIDDLE, TWO, 30));
     assert_eq!(offset(&report, Leg::Trim(1)), 15.0);
     assert_eq!(offset(&report, Leg::Trim(0)), 0.0);

@@ -96,12 +96,7 @@ impl PairReport {
             out += &format!("worst centroid offset {:.1} nm ({}), limit {CENTROID_LIMIT_NM} nm\n", self.worst.0, self.worst.1);
         }
         for ring in &self.rings {
-            let state = match (ring.pieces, ring.closed) {
-                (0, _) => "no tap".to_string(),
-                (n, false) => format!("open, {n} tap pieces"),
-                (n, true) => format!("closed, {n} tap pieces, licon and mcon on {} of 4 sides", ring.contacted),
-            };
-            out += &format!("{}: {state}\n", ring.title());
+            out += &ring.line();
         }
         for f in &self.failures {
             out += &format!("FAIL: {f}\n");

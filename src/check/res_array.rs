@@ -89,12 +89,7 @@ impl ResReport {
         out += &format!("worst width error {} um ({})\n", um3(self.worst_width.0), self.worst_width.1);
         out += &format!("worst length error {} um ({})\n", um3(self.worst_length.0), self.worst_length.1);
         for ring in &self.rings {
-            let state = match (ring.pieces, ring.closed) {
-                (0, _) => "no tap".to_string(),
-                (n, false) => format!("open, {n} tap pieces"),
-                (n, true) => format!("closed, {n} tap pieces, licon and mcon on {} of 4 sides", ring.contacted),
-            };
-            out += &format!("{}: {state}\n", ring.title());
+            out += &ring.line();
         }
         for f in &self.failures {
             out += &format!("FAIL: {f}\n");

@@ -25,6 +25,16 @@ impl RingResult {
     pub fn title(&self) -> String {
         title(self.kind, &self.net)
     }
+
+    /// One report line: the ring, whether it closes and its contacted sides.
+    pub fn line(&self) -> String {
+        let state = match (self.pieces, self.closed) {
+            (0, _) => "no tap".to_string(),
+            (n, false) => format!("open, {n} tap pieces"),
+            (n, true) => format!("closed, {n} tap pieces, licon and mcon on {} of 4 sides", self.contacted),
+        };
+        format!("{}: {state}\n", self.title())
+    }
 }
 
 fn title(kind: RingKind, net: &str) -> String {

@@ -73,12 +73,7 @@ impl MirrorReport {
         }
         out += &format!("worst centroid offset {:.1} nm ({}), limit {CENTROID_LIMIT_NM} nm\n", self.worst.0, self.worst.1);
         for ring in &self.rings {
-            let state = if ring.closed {
-                format!("closed, {} tap pieces, licon and mcon on {} of 4 sides", ring.pieces, ring.contacted)
-            } else {
-                format!("not closed, {} tap pieces", ring.pieces)
-            };
-            out += &format!("{}: {state}\n", ring.title());
+            out += &ring.line();
         }
         for f in &self.failures {
             out += &format!("FAIL: {f}\n");
