@@ -3,6 +3,7 @@
 //! the guard rings.
 
 use crate::check::mim_array::CENTROID_LIMIT_NM;
+use crate::check::report::verdict;
 use crate::check::ring::{at_um, check_rings, RingResult};
 use crate::check::trace::Nets;
 use crate::desc::{AbbaPair, Device};
@@ -98,10 +99,7 @@ impl PairReport {
         for ring in &self.rings {
             out += &ring.line();
         }
-        for f in &self.failures {
-            out += &format!("FAIL: {f}\n");
-        }
-        out += if self.passed() { "PASS\n" } else { "FAIL\n" };
+        out += &verdict(&self.failures);
         out
     }
 

@@ -3,6 +3,7 @@
 
 use std::collections::BTreeMap;
 
+use crate::check::report::verdict;
 use crate::check::trace::Nets;
 use crate::desc::MimArray;
 use crate::geom::{Point, Rect};
@@ -171,10 +172,7 @@ impl ArrayReport {
         out += &format!("mirror partners: {} units, worst {} at {:.1} nm\n", self.pairs, self.worst_pair.1, self.worst_pair.0);
         out += &format!("ring: {} positions\n", self.ring);
         out += &format!("worst centroid offset {:.1} nm ({}), limit {CENTROID_LIMIT_NM} nm\n", self.worst.0, self.worst.1);
-        for f in &self.failures {
-            out += &format!("FAIL: {f}\n");
-        }
-        out += if self.passed() { "PASS\n" } else { "FAIL\n" };
+        out += &verdict(&self.failures);
         out
     }
 }

@@ -2,6 +2,7 @@
 
 pub mod abba_pair;
 pub mod mim_array;
+pub mod report;
 pub mod res_array;
 pub mod ring;
 pub mod trace;
@@ -12,3 +13,4 @@ pub use mim_array::{check_gds, check_units, ArrayReport, ArraySpec, GroupResult,
 pub use res_array::{check_res, check_res_gds, ResReport, ResistorResult, SegmentResult};
 pub use ring::RingResult;
 pub use trim_mirror::{check_mirror, check_mirror_gds, LegResult, MirrorReport, Part, RowResult};
+

@@ -6,6 +6,7 @@
 use std::collections::HashMap;
 
 use crate::check::abba_pair::side_of;
+use crate::check::report::verdict;
 use crate::check::ring::{at_um, check_rings, RingResult};
 use crate::check::trace::Nets;
 use crate::desc::{Connect, ResArray, Ring, RingKind};
@@ -91,10 +92,7 @@ impl ResReport {
         for ring in &self.rings {
             out += &ring.line();
         }
-        for f in &self.failures {
-            out += &format!("FAIL: {f}\n");
-        }
-        out += if self.passed() { "PASS\n" } else { "FAIL\n" };
+        out += &verdict(&self.failures);
         out
     }
 }

@@ -7,6 +7,7 @@ use std::collections::{BTreeMap, HashMap};
 
 use crate::check::abba_pair::{centroid, channels, gate, Gate};
 use crate::check::mim_array::CENTROID_LIMIT_NM;
+use crate::check::report::verdict;
 use crate::check::ring::{check_row_rings, RingResult};
 use crate::check::trace::Nets;
 use crate::desc::{Leg, TrimMirror};
@@ -75,10 +76,7 @@ impl MirrorReport {
         for ring in &self.rings {
             out += &ring.line();
         }
-        for f in &self.failures {
-            out += &format!("FAIL: {f}\n");
-        }
-        out += if self.passed() { "PASS\n" } else { "FAIL\n" };
+        out += &verdict(&self.failures);
         out
     }
 }
