@@ -1,10 +1,12 @@
 TUMBL := target/release/tumbl
 CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
+# cells with a layout; a composite without a tile plan is a schematic alone
+LAID := $(basename $(notdir $(shell grep -l '^primitive' cells/*.toml)))
 CONFIG := signoff/dac.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile sink-vdsat mirror-op clean
+.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile sink-vdsat mirror-op ota-op clean
 
 all: views signoff
 
@@ -16,18 +18,17 @@ views: tumbl
 
 # the committed views are copies of the built ones, which the rebuilt check compares
 update-views: views
-	@for cell in $(CELLS); do \
-	  cp build/netlist/$$cell.spice netlist/ && cp build/lef/$$cell.lef lef/ || exit 1; \
-	done
+	@for cell in $(CELLS); do cp build/netlist/$$cell.spice netlist/ || exit 1; done
+	@for cell in $(LAID); do cp build/lef/$$cell.lef lef/ || exit 1; done
 
 check-geometry: views
-	@for cell in $(CELLS); do \
+	@for cell in $(LAID); do \
 	  echo "== $$cell"; $(TUMBL) check cells/$$cell.toml build/gds/$$cell.gds || exit 1; \
 	done
 
 # a plain Magic read of each written GDS, as an integrator makes it, against the schematic
 check-magic: views
-	@for cell in $(CELLS); do \
+	@for cell in $(LAID); do \
 	  echo "== $$cell"; rm -rf build/magic/$$cell && mkdir -p build/magic/$$cell && \
 	  (cd build/magic/$$cell && GDS=../../gds/$$cell.gds CELL=$$cell OUT=$$cell.spice \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/magic_extract.tcl > magic.out 2>&1) && \
@@ -36,7 +37,7 @@ check-magic: views
 
 # OpenROAD's macro placer on each written LEF, which warns of pins off the track grid
 check-openroad: views
-	@for cell in $(CELLS); do \
+	@for cell in $(LAID); do \
 	  echo "== $$cell"; python3 scripts/place_macro.py build/lef/$$cell.lef $$cell || exit 1; \
 	done
 
@@ -82,6 +83,19 @@ mirror-op:
 	  echo ".temp $$temp" > $$run/temp.spice && \
 	  (cd $$run && ngspice -b ../../../benches/checks/mirror_op.sp > run.log 2>&1) || exit 1; \
 	  echo "$$corner $$temp C: $$(grep -E '^v[a-z_0-9]+ = ' $$run/run.log | tr '\n' ' ')"; \
+	done; done
+
+# one finger of each OTA signal-path device at code CODE, on the schematic, at every corner and temperature
+CODE ?= 5
+ota-op:
+	@rm -rf build/ota_op && mkdir -p build/ota_op
+	@for corner in tt ss ff; do for temp in -40 27 125; do \
+	  run=build/ota_op/$$corner$$temp && mkdir -p $$run && \
+	  cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $$run/.spiceinit && \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner" > $$run/models.spice && \
+	  printf '.temp %s\n.param code=%s\n' $$temp $(CODE) > $$run/setup.spice && \
+	  (cd $$run && ngspice -b ../../../benches/checks/ota_op.sp > run.log 2>&1) || exit 1; \
+	  echo "== $$corner $$temp C, code $(CODE)"; grep -E '(: id |_pf = |M3c gate)' $$run/run.log; \
 	done; done
 
 clean:

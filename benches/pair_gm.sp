@@ -35,16 +35,16 @@ echo "id_input_ua = $&idin"
 echo "gm_input_ms = $&gmin"
 echo "vstar_input_v = $&vstarin"
 
-* sink gate voltages at 120 and 155 uA a device
+* sink gate voltages at 105 and 135.6 uA a device, 14 / 16 of the sink current at codes 8 and 15
 dc vbn 0.3 1.3 0.5m
 let isink = -(i(vsinkp) + i(vsinkn)) / 2
-meas dc vbmid when isink=120e-6
-meas dc vbcode15 when isink=155e-6
+meas dc vbmid when isink=105e-6
+meas dc vbcode15 when isink=135.6e-6
 * the next analysis hides the sweep's vectors
 set vbmid = "$&vbmid"
 set vbcode15 = "$&vbcode15"
 
-* sink at 120 uA
+* sink at 105 uA
 alter vbn dc = $vbmid
 op
 let idsink = -(i(vsinkp) + i(vsinkn)) / 2
@@ -58,7 +58,7 @@ echo "id_sink_ua = $&idsink"
 echo "gm_sink_ms = $&gmsink"
 echo "vstar_sink_v = $&vstarsink"
 
-* sink at 155 uA, the code 15 current
+* sink at 135.6 uA, the code 15 current
 alter vbn dc = $vbcode15
 op
 let idsink = -(i(vsinkp) + i(vsinkn)) / 2

@@ -10,13 +10,14 @@ models and hand calculations, and states that the plan was corrected for each
 without easing any requirement. The table below carries those findings into
 the project.
 
-Of the parts named below, only the MiM unit array ``dac_caparray`` is built.
-It has its own geometry checks for centroid coincidence and the dummy ring
-(``make check-geometry``), a plain Magic read with its devices compared with
-the schematic (``make check-magic``) and an OpenROAD placement of its LEF
-(``make check-openroad``), and the sign-off configuration runs DRC, LVS, PEX
-and LEF on it. A row whose part is not built yet names that part and the
-testbench that will carry its test.
+The MiM arrays, the ABBA pairs and single devices, the trim mirror and the
+resistor array are built as laid-out primitive cells, each with its own
+geometry checks (``make check-geometry``), a plain Magic read compared with
+the schematic (``make check-magic``), an OpenROAD placement of its LEF
+(``make check-openroad``), and DRC, LVS, PEX and LEF in the sign-off. The
+OTA is built as a schematic of those cells, and its rows are held on the
+schematic until its tile plan exists. A row whose part is not built yet
+names that part and the testbench that will carry its test.
 
 Findings
 --------
@@ -39,8 +40,9 @@ Findings
      - serious
      - The DC path from each output to its VG contains a source of
        VCMI - VCMO (-0.70 V) in series, so VG sits at VCMI (0.20 V).
-     - The operating-point guard of DR2 in ``ota_ac``. Not built yet,
-       because the OTA and its testbenches are not built yet.
+     - The operating-point guard of DR2 in ``ota_ac``, which prints VG at
+       0.200 V beside outputs at 0.9 V and at 0.55 and 1.25 V in the
+       schematic runs of every corner. Built.
    * - DR2
      - ``ota_loop`` and ``dac_noise`` had only capacitive feedback and left
        the differential and CM loops open at DC. The differential output
@@ -57,7 +59,11 @@ Findings
      - The operating-point guard in every AC and noise testbench. It prints
        OUTP, OUTN, VGP, VGN and CMC and voids the run unless the output CM is
        within 20 mV of VCMO, the differential output within 10 mV of zero and
-       the VG CM within 20 mV of VCMI. Not built yet.
+       the VG CM within 20 mV of VCMI. Built in ``ota_ac``, ``ota_trim`` and
+       ``ota_noise``, which close both loops at DC. The CM servo drives CMC
+       through a 1e12 H inductor, because at ff and 125 C the switches'
+       leakage into CMC outweighed a 1 TOhm feed and left the output CM at
+       1.02 V. ``ota_loop`` and ``dac_noise`` come with ``dac_core``.
    * - DR3
      - VREFP at 1.30 V equalled the top of the output range then stated. At
        125 C and code 15, two-device stacks reach only 1.25 to 1.28 V at the
@@ -75,8 +81,11 @@ Findings
        and at the two full-scale outputs, and ``code_match`` is taken at -40,
        27 and 125 C.
      - Spec rows ``ota_dc_gain`` from ``ota_ac`` and ``code_match`` from
-       ``dac_codes``, each at the three temperatures. Not built yet, because
-       the OTA and the DAC stage are not built yet.
+       ``dac_codes``, each at the three temperatures. ``ota_dc_gain`` is met
+       on the schematic (69.4 dB at least, at ff and 125 C and a full-scale
+       output) and ``make ota-op`` shows every VDS,sat of M0 to M10 at or
+       under 0.182 V at ss, 125 C and code 15. ``code_match`` comes with the
+       DAC stage.
    * - DR4
      - With 1 um long fold sinks at 120 uA, their in-band flicker noise is
        25.6 to 28.3 uV per side referred to the input, and ``inband_noise``
@@ -88,7 +97,11 @@ Findings
        so that its gate load stays below C_s / 2. The OTA budget is now 12 to
        14 uV and the total 14 to 18 uV.
      - Spec row ``inband_noise`` from ``dac_noise``, which prints each
-       device's share of the noise. Not built yet.
+       device's share of the noise, comes with ``dac_core``. The stretch row
+       ``ota_input_noise`` of ``ota_noise`` prints the OTA's own figure
+       (9.6 to 11.7 uV on the schematic) and each instance's share. The
+       CMFB devices at a quarter of the sink current gave 17.2 uV, so they
+       carry an eighth.
    * - DR5
      - The replica ``ota`` of the trim search shared VDD with the DUT.
        ``dac_supply`` then read 589 uA at ss and 125 C for a stage that draws
@@ -100,8 +113,11 @@ Findings
        failed measurement at the chosen code voids the run. The binding row
        ``trim_found`` catches a search that found no code.
      - ``dac_supply`` run with and without the trim replica, and the two
-       currents must agree within 1 uA. Spec row ``trim_found``. Not built
-       yet, because the DAC stage and the trim search are not built yet.
+       currents must agree within 1 uA, comes with the DAC stage. The trim
+       search counts failed codes apart from low ones and voids a run whose
+       pick failed (Python tests of the search on a stand-in OTA), and the
+       spec row ``trim_found`` is met on the schematic. ``ota_noise`` runs the
+       search on a replica with its own supply and IBIAS.
    * - DR6
      - No check caught an open CMFB sense capacitor. The DC level of CMC
        comes from the refresh charge balance, so with one C_s removed the
@@ -200,8 +216,8 @@ fixed current, which falls by 17 % from 27 C to 125 C in the kit's models.
 The rule first decided here took one TRIM code for every corner, temperature
 and sample. Finding L1 below replaced it: the trim search runs once per die at
 27 C, as production test would, and the code it picks is held at -40 and
-125 C. Until the OTA and its trim search are built the case stands in the
-pending list as ``miss:trim_code_per_corner``.
+125 C. The OTA and its trim search now hold the rows that way on the
+schematic, so the pending row ``miss:trim_code_per_corner`` is gone.
 
 Later findings
 --------------
@@ -233,8 +249,9 @@ their tests below.
        125 C are taken at that code without a new search. If the code still
        misses at 125 C, the bias is made to track gm.
      - ``ota_ac`` prints ``trim_code`` and the UGF at the run's temperature,
-       and its log shows the search at 27 C. Not built yet, because the OTA
-       and the trim search are not built yet.
+       and its log shows the search at 27 C. Built: the codes found at 27 C
+       (5, 8 and 2 at tt, ss and ff) give 31.8 to 32.1 MHz at 125 C on the
+       schematic. The bias has not had to track gm.
    * - L2
      - M5 and M6 (and M7 and M8) share only their gate, so an A B B A row on
        one diffusion would join FOLDP to FOLDN or OUTP to OUTN at each A|B
@@ -247,8 +264,10 @@ their tests below.
        ``a_row_that_joins_two_nets_is_refused`` (cascodes that share only
        their gate, refused on one diffusion and accepted with a break and a
        dummy on each side) and ``a_cascode_pair_parts_its_sources_with_breaks``
-       (a pair with sources of its own through ``tumbl build``). LVS of the
-       OTA comes with the OTA.
+       (a pair with sources of its own through ``tumbl build``). The cascodes
+       ``ota_ncasc_pair`` and ``ota_pcasc_pair`` are built with a break at
+       every A|B boundary and pass DRC and LVS in the sign-off. LVS of the
+       whole OTA comes with its tile plan.
    * - L3
      - Via3 over capm is the MiM top-plate contact, yet met3 lies under it as
        the bottom plate. A tracer driven by a plain via table joins each
@@ -285,7 +304,10 @@ their tests below.
        elsewhere. The ``ota_ac`` load is made of kit MiM capacitors, so the
        cap corner moves it.
      - ``ota_loop`` and ``ota_cm`` print the replica's code, which must equal
-       that of ``ota_ac`` at the same corner. Not built yet.
+       that of ``ota_ac`` at the same corner. Not built yet. ``ota_noise``
+       already runs the search on a replica and finds the codes of
+       ``ota_ac`` (5, 8 and 2 at tt, ss and ff). The ``ota_ac`` load is kit
+       MiM capacitors.
 
 Review of dac_caparray
 ----------------------

@@ -20,6 +20,9 @@ pub mod place;
 // primitives
 pub mod prim;
 
+// composites
+pub mod compose;
+
 // checks
 pub mod check;
 
@@ -33,9 +36,49 @@ pub struct Views {
     pub lef: String,
 }
 
+/// What one description gives: every view of a primitive, or the netlist
+/// alone of a composite whose layout comes with its tile plan.
+pub enum Output {
+    Layout(Views),
+    Schematic { cell: String, spice: String },
+}
+
+impl Output {
+    pub fn cell(&self) -> &str {
+        match self {
+            Output::Layout(views) => &views.cell,
+            Output::Schematic { cell, .. } => cell,
+        }
+    }
+
+    pub fn spice(&self) -> &str {
+        match self {
+            Output::Layout(views) => &views.spice,
+            Output::Schematic { spice, .. } => spice,
+        }
+    }
+}
+
+pub fn build(description: &Path) -> Result<Output, String> {
+    let source = description.display().to_string();
+    match desc::load(description)? {
+        desc::Description::Composite(composite) => {
+            let folder = description.parent().unwrap_or(Path::new("."));
+            let circuit = compose::schematic(&composite, folder).map_err(|e| format!("{source}: {e}"))?;
+            let spice = circuit.to_spice(&format!("tumbl build {source}"));
+            Ok(Output::Schematic { cell: composite.cell, spice })
+        }
+        _ => generate(description).map(Output::Layout),
+    }
+}
+
+/// Every view of a primitive cell.
 pub fn generate(description: &Path) -> Result<Views, String> {
     let source = description.display().to_string();
     let parsed = desc::load(description)?;
+    if let desc::Description::Composite(composite) = &parsed {
+        return Err(format!("{source}: {} is a schematic, whose layout views come with its tile plan", composite.cell));
+    }
     let built = prim::build(&parsed).map_err(|e| format!("{source}: {e}"))?;
     let by = format!("tumbl build {source}");
     let ground: Vec<&str> = built.ground.iter().map(|s| s.as_str()).collect();
@@ -49,12 +92,16 @@ pub fn generate(description: &Path) -> Result<Views, String> {
 
 /// Writes the views under `out`, each through a temporary name, so that a
 /// failure leaves no partial view behind.
-pub fn write_views(views: &Views, out: &Path) -> Result<Vec<PathBuf>, String> {
-    let targets = [
-        (out.join("netlist").join(format!("{}.spice", views.cell)), views.spice.as_bytes()),
-        (out.join("gds").join(format!("{}.gds", views.cell)), views.gds.as_slice()),
-        (out.join("lef").join(format!("{}.lef", views.cell)), views.lef.as_bytes()),
-    ];
+pub fn write_views(output: &Output, out: &Path) -> Result<Vec<PathBuf>, String> {
+    let netlist = (out.join("netlist").join(format!("{}.spice", output.cell())), output.spice().as_bytes());
+    let targets = match output {
+        Output::Layout(views) => vec![
+            netlist,
+            (out.join("gds").join(format!("{}.gds", views.cell)), views.gds.as_slice()),
+            (out.join("lef").join(format!("{}.lef", views.cell)), views.lef.as_bytes()),
+        ],
+        Output::Schematic { .. } => vec![netlist],
+    };
     let mut staged = Vec::new();
     for (path, bytes) in &targets {
         let parent = path.parent().expect("views live in folders");

@@ -4,7 +4,8 @@ use std::process::ExitCode;
 use tumbl::{check, desc};
 
 const USAGE: &str = "usage:
-  tumbl build DESCRIPTION.toml [--out DIR]   write DIR/netlist, DIR/gds and DIR/lef views (DIR defaults to build)
+  tumbl build DESCRIPTION.toml [--out DIR]   write DIR/netlist, DIR/gds and DIR/lef views (DIR defaults to build);
+                                             a composite without a tile plan writes its netlist alone
   tumbl check DESCRIPTION.toml LAYOUT.gds    geometry checks of a written cell: centroids, dummies, resistors and rings";
 
 fn build(args: &[String]) -> Result<(), String> {
@@ -20,9 +21,12 @@ fn build(args: &[String]) -> Result<(), String> {
         }
     }
     let description = description.ok_or("build needs a description")?;
-    let views = tumbl::generate(&description)?;
-    for path in tumbl::write_views(&views, &out)? {
+    let output = tumbl::build(&description)?;
+    for path in tumbl::write_views(&output, &out)? {
         println!("wrote {}", path.display());
+    }
+    if let tumbl::Output::Schematic { cell, .. } = &output {
+        println!("{cell} is a schematic: its layout views come with its tile plan");
     }
     Ok(())
 }
@@ -49,6 +53,12 @@ fn check(args: &[String]) -> Result<bool, String> {
         desc::Description::ResArray(array) => {
             let report = check::check_res_gds(layout.as_ref(), &array)?;
             (report.text(), report.passed())
+        }
+        desc::Description::Composite(composite) => {
+            return Err(format!(
+                "{description}: {} is a schematic, which has no layout to check until its tile plan exists",
+                composite.cell
+            ))
         }
     };
     print!("{text}");

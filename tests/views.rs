@@ -18,7 +18,32 @@ fn overlap(a: &[f64; 4], b: &[f64; 4]) -> bool {
 }
 
 /// Every cell of the project with the number of its pins.
-const CELLS: [(&str, usize); 6] = [("dac_caparray", 35), ("ota_input_pair", 6), ("ota_sink_pair", 4), ("ota_trim_mirror", 7), ("dac_series_res", 59), ("dac_vcmi_decap", 2)];
+const CELLS: [(&str, usize); 21] = [
+    ("dac_caparray", 35),
+    ("ota_input_pair", 6),
+    ("ota_sink_pair", 4),
+    ("ota_trim_mirror", 7),
+    ("dac_series_res", 59),
+    ("dac_vcmi_decap", 2),
+    ("ota_bias_diode", 3),
+    ("ota_bias_leg", 4),
+    ("ota_cmfb_pair", 4),
+    ("ota_cmfb_replica", 2),
+    ("ota_ncasc_pair", 6),
+    ("ota_nswitch", 4),
+    ("ota_pcasc_pair", 7),
+    ("ota_pswitch", 5),
+    ("ota_refresh_cap", 3),
+    ("ota_sense_cap", 3),
+    ("ota_sink_bias", 3),
+    ("ota_tail", 4),
+    ("ota_top_pair", 5),
+    ("ota_vcn_diode", 2),
+    ("ota_vcp_diode", 3),
+];
+
+/// Composites without a tile plan, which have a netlist alone.
+const SCHEMATICS: [&str; 1] = ["ota"];
 
 #[test]
 fn the_list_holds_every_cell() {
@@ -29,7 +54,7 @@ fn the_list_holds_every_cell() {
         .map(|p| p.file_stem().unwrap().to_string_lossy().into_owned())
         .collect();
     found.sort();
-    let mut listed: Vec<String> = CELLS.iter().map(|c| c.0.to_string()).collect();
+    let mut listed: Vec<String> = CELLS.iter().map(|c| c.0.to_string()).chain(SCHEMATICS.iter().map(|c| c.to_string())).collect();
     listed.sort();
     assert_eq!(found, listed);
 }
@@ -179,4 +204,17 @@ fn outline_is_pr_boundary(cell: &str) {
     let want = format!("SIZE {} BY {} ;", r.width() as f64 / 1000.0, r.height() as f64 / 1000.0);
     assert_eq!((r.x0, r.y0), (0, 0));
     assert_eq!(size.trim(), want);
+}
+
+#[test]
+fn a_schematic_gives_a_netlist_and_no_layout_views() {
+    for cell in SCHEMATICS {
+        let path = format!("cells/{cell}.toml");
+        match tumbl::build(path.as_ref()).unwrap() {
+            tumbl::Output::Schematic { spice, .. } => assert!(spice.contains(&format!(".subckt {cell} ")), "{cell}"),
+            tumbl::Output::Layout(_) => panic!("{cell} was built with layout views"),
+        }
+        let refused = tumbl::generate(path.as_ref()).err().expect("a schematic has no layout views");
+        assert!(refused.contains("tile plan"), "{cell}: {refused}");
+    }
 }

@@ -1,11 +1,13 @@
 //! Cell descriptions in TOML, one file for each primitive.
 
 pub mod abba_pair;
+pub mod composite;
 pub mod mim_array;
 pub mod res_array;
 pub mod trim_mirror;
 
 pub use abba_pair::{AbbaPair, Device, GateContacts, Ring, RingKind};
+pub use composite::{Composite, Instance};
 pub use mim_array::{Dummy, Group, MimArray, Side, Unit};
 pub use res_array::{Connect, Edge, End, Entry, Piece, ResArray, Resistor};
 pub use trim_mirror::{Leg, Token, TrimMirror};
@@ -16,6 +18,7 @@ pub enum Description {
     AbbaPair(AbbaPair),
     TrimMirror(TrimMirror),
     ResArray(ResArray),
+    Composite(Composite),
 }
 
 impl Description {
@@ -25,6 +28,7 @@ impl Description {
             Description::AbbaPair(d) => &d.cell,
             Description::TrimMirror(d) => &d.cell,
             Description::ResArray(d) => &d.cell,
+            Description::Composite(d) => &d.cell,
         }
     }
 }
@@ -34,8 +38,22 @@ const BUILT: &[&str] = &["mim_array", "abba_pair", "trim_mirror", "res_array"];
 
 pub fn parse(text: &str, source: &str) -> Result<Description, String> {
     let table: toml::Table = text.parse().map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+    if table.contains_key("primitive") && table.contains_key("instance") {
+        return Err(format!("{source}: instance: a primitive takes no [[instance]] tables, and a composite names no primitive"));
+    }
     let primitive = match table.get("primitive") {
-        None => return Err(format!("{source}: primitive: missing, expected one of {}", BUILT.join(", "))),
+        None if table.contains_key("instance") => {
+            let composite: Composite =
+                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+            composite.validate().map_err(|e| format!("{source}: {e}"))?;
+            return checked_name(Description::Composite(composite), source);
+        }
+        None => {
+            return Err(format!(
+                "{source}: primitive: missing, expected one of {}, or [[instance]] tables for a composite",
+                BUILT.join(", ")
+            ))
+        }
         Some(toml::Value::String(s)) => s.clone(),
         Some(_) => return Err(format!("{source}: primitive: must be a string")),
     };
@@ -68,6 +86,10 @@ pub fn parse(text: &str, source: &str) -> Result<Description, String> {
             return Err(format!("{source}: primitive: unknown primitive '{other}', expected one of {}", BUILT.join(", ")))
         }
     };
+    checked_name(description, source)
+}
+
+fn checked_name(description: Description, source: &str) -> Result<Description, String> {
     let cell = description.cell();
     if cell.is_empty() || !cell.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
         return Err(format!("{source}: cell: '{cell}' is not a plain cell name"));

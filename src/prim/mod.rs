@@ -18,5 +18,6 @@ pub fn build(description: &Description) -> Result<Built, String> {
         Description::AbbaPair(d) => abba_pair::build(d),
         Description::TrimMirror(d) => trim_mirror::build(d),
         Description::ResArray(d) => res_array::build(d),
+        Description::Composite(d) => Err(format!("{} is a composite, which no primitive generator builds", d.cell)),
     }
 }

@@ -1,0 +1,7 @@
+cell = "cycle_a"
+ports = ["A", "B"]
+
+[[instance]]
+name = "inner"
+cell = "cycle_b"
+nets = { A = "A", B = "B" }

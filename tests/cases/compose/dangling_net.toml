@@ -1,0 +1,7 @@
+cell = "dangling_net"
+ports = ["A", "EN", "VSS"]
+
+[[instance]]
+name = "pass"
+cell = "nswitch"
+nets = { EN = "EN", A = "A", B = "MID", VSS = "VSS" }

@@ -1,0 +1,7 @@
+cell = "extra_port"
+ports = ["A", "B", "EN", "VSS"]
+
+[[instance]]
+name = "pass"
+cell = "nswitch"
+nets = { EN = "EN", A = "A", B = "B", VSS = "VSS", VDD = "A" }

@@ -1,0 +1,7 @@
+cell = "garbled"
+ports = ["A", "B", "EN", "VSS"]
+
+[[instance]]
+name = "pass"
+cell = "nswitch"
+nets = { EN = "EN", A = "A", B = "B", VSS = "VSS"

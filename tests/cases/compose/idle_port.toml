@@ -1,0 +1,7 @@
+cell = "idle_port"
+ports = ["A", "B", "EN", "VSS", "SPARE"]
+
+[[instance]]
+name = "pass"
+cell = "nswitch"
+nets = { EN = "EN", A = "A", B = "B", VSS = "VSS" }

@@ -1,0 +1,7 @@
+cell = "misnamed"
+ports = ["A", "B", "EN", "VSS"]
+
+[[instance]]
+name = "pass"
+cell = "renamed_switch"
+nets = { EN = "EN", A = "A", B = "B", VSS = "VSS" }

@@ -1,0 +1,7 @@
+cell = "no_description"
+ports = ["D", "CK", "Q"]
+
+[[instance]]
+name = "store"
+cell = "latch"
+nets = { D = "D", CK = "CK", Q = "Q" }

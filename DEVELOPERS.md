@@ -4,6 +4,8 @@
 
 A cell is one description in `cells/NAME.toml` that names its primitive. `tumbl build` reads it, builds the cell library, the circuit and the abstract in memory, and writes the three views only when all of them are made. A description with a missing or unknown key, an unknown primitive, a size off the 5 nm grid or under a rule, or a pattern that the router cannot draw stops with the file and the key in the message, and writes nothing.
 
+A composite description has no `primitive` key. It lists `[[instance]]` tables, each naming a cell described in `cells/` and a `nets` table from that cell's ports to the composite's nets, and `ports` in their order. Without a tile plan it is the cell's schematic: `tumbl build` writes its netlist alone, one X instance line for each instance (never a multiplier), and says that the layout views come with its tile plan. It refuses an instance port left unconnected, a port that the cell lacks, a composite port that reaches no instance, an inner net on one terminal alone, and a cell that contains itself.
+
 The netlist comes from the instances and nets of the description, and the GDS from the tiler's geometry, so LVS compares two separate paths. After a change that moves a view, run `make update-views` and commit `netlist/` and `lef/` with it. The sign-off's rebuilt check fails on a committed view that differs from a fresh one.
 
 ## The crate
@@ -17,6 +19,7 @@ The compiler is layered, and a module imports only from the layers below it. The
 | output | `io` (GDS writer, GDS reader, LEF writer) |
 | drawing and placement | `draw` (cut arrays, the MOS finger row, the tap ring, the MiM unit, the xhigh_po segment), `place` (pattern slots, finger orders, channel tracks, spines) |
 | primitives | `prim`, one file per generator, and `prim::row_block` (one finger row with its rails and rings) that the pair and the trim mirror share |
+| composites | `compose`: the schematic of a composite from its instances and nets |
 | checks | `check`: the net tracer and one file per primitive check |
 
 The checks import only `geom`, `tech`, `desc` and `io::gds_read`, so they cannot share a mistake with a generator. A rule value or drawing size is a named constant in `tech`, never a number in a generator.
@@ -28,6 +31,10 @@ Every transistor comes from the one finger row in `draw::mos`. It shares diffusi
 The geometry checks (`tumbl check`, run by `make check-geometry`) read the written GDS and never the compiler's memory. They are product code with tests in `tests/check.rs` (the MiM array), `tests/check_pair.rs` (the pairs and rings), `tests/check_mirror.rs` (the trim mirror) and `tests/check_res.rs` (the resistor array): a case just past each limit and one just inside it, the worst case found in either order, missing, empty and garbled input, and one case compared with a hand calculation. A check that cannot run exits with 2, a check that fails with 1.
 
 Two more checks read the views as the codec team will. `make check-magic` reads each GDS into Magic with the kit's rc file alone, extracts it flat and compares every device with the schematic (`scripts/match_devices.py`). `make check-openroad` places each LEF with OpenROAD's macro placer and fails on its warning MPL-0002, a pin off the track grid (`scripts/place_macro.py`). Their tests are in `tests/python/` and run with the standard library's unittest (`make check-python`).
+
+## Testbenches
+
+A testbench in `benches/` is a plain ngspice deck that the sign-off runs at every corner and temperature of its rows. OTA testbenches close both loops at DC as the plan's Verification section says, print the operating point and stop with a line beginning `Error:`, which voids the run, when it is off. The trim search `benches/trim_search.inc` is shared by every testbench that needs a code and is pulled in with `.include $ROOT/benches/trim_search.inc`. It measures the UGF at 27 C for the 16 codes of the OTA whose trim bits follow the source `vsearch` and leaves the code in the variable `trim_code`, so a testbench whose DUT is not that OTA applies the code to its DUT. A testbench that includes it lists `trim_ugf` in its `may_fail`. Its tests (`tests/python/test_trim_search.py`) and those of the `ota_ac` logic (`tests/python/test_ota_ac.py`) run the decks on behavioural stand-ins in plain ngspice. `scripts/noise_share.py`, the post script of `ota_noise`, sums each instance's share of the noise.
 
 ## Sign-off
 

@@ -2,7 +2,7 @@
 
 TUMBL compiles matched SKY130 layout from tiled unit cells. One TOML description of a cell gives its SPICE netlist, its GDS and its LEF abstract, through the Rust compiler `tumbl`. Its first product is the analog half of a 15-level third-order delta-sigma audio DAC: a fully differential DCT-SRC stage (`dac_stage`) at 2.8224 MHz with 14 MiM units per side driven by DWA, a folded-cascode OTA with switched-capacitor CMFB and a 4-bit bias trim.
 
-Six cells are built and pass the DRC, LVS, PEX and LEF checks of the sign-off: the MiM unit array `dac_caparray`, the OTA's input pair `ota_input_pair` and fold sinks `ota_sink_pair` (each an ABBA pair inside its guard rings), the OTA's trim mirror `ota_trim_mirror`, the series resistors and VCMI divider `dac_series_res`, and the VCMI decoupling `dac_vcmi_decap`. The sign-off as a whole is open. The rest of the OTA, the switches and drivers and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
+Twenty-one primitive cells are built and pass the DRC, LVS, PEX and LEF checks of the sign-off: the MiM unit array `dac_caparray`, the series resistors and VCMI divider `dac_series_res`, the VCMI decoupling `dac_vcmi_decap`, the OTA's trim mirror `ota_trim_mirror`, and the OTA's devices (`ota_input_pair`, `ota_sink_pair`, `ota_cmfb_pair`, the cascodes, sources, bias diodes and legs, switches and CMFB capacitors), each an ABBA pair, a single device or a MiM array inside its guard rings. The OTA itself, `ota`, is built as a schematic of those cells (a composite description without a tile plan), and its gain, UGF and trim rows are met on the schematic at every corner and temperature. The sign-off as a whole is open. The OTA's layout, the switches and drivers and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
 
 ## Set-up
 
@@ -13,15 +13,16 @@ Other targets:
 
 | target | does |
 |---|---|
-| `make views` | writes `build/netlist`, `build/gds` and `build/lef` for every description in `cells/` |
+| `make views` | writes `build/netlist`, `build/gds` and `build/lef` for every description in `cells/`, and the netlist alone of a composite without a tile plan |
 | `make update-views` | copies the built netlists and LEF into `netlist/` and `lef/`, which are committed |
 | `make check-geometry` | the geometry checks of every written GDS: centroids and dummies of the MiM array and of each pair, leg counts, leg centroids and row dummies of the trim mirror, dummies, widths and resistors of the resistor array, and guard-ring closure |
 | `make check-magic` | a plain Magic read and flat extraction of each GDS, with every device compared with the schematic |
 | `make check-openroad` | OpenROAD's macro placer on each LEF with the kit's technology LEF, which fails on pins off the track grid |
 | `make check-python` | the tests of the Python scripts |
 | `make bench-compile` | median of 5 whole-process runs of `tumbl build cells/dac_caparray.toml` |
-| `make sink-vdsat` | the fold sink's BSIM vdsat beside 2 Id / gm at 155 uA, ss, 125 C, on the schematic |
+| `make sink-vdsat` | the fold sink's BSIM vdsat beside 2 Id / gm at 135.6 uA, ss, 125 C, on the schematic |
 | `make mirror-op` | the trim mirror's unit, cascode and switch at code 15 on the schematic, at every corner and temperature |
+| `make ota-op CODE=5` | one finger of each OTA signal-path device (current, gm, gds, VDS and vdsat) and the `ota_ac` load at a trim code, on the schematic, at every corner and temperature |
 | `make lock` | copies the locked specification from the shared folder |
 
 ## Tools
@@ -44,6 +45,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 | `src/` | the compiler |
 | `cells/` | descriptions, one cell per file |
 | `netlist/`, `lef/` | generated views, committed and compared with fresh ones by the sign-off |
+| `benches/` | ngspice testbenches, the shared trim search `trim_search.inc`, and `checks/` decks that make targets run |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `scripts/` | Python and Tcl scripts of the own checks |
 | `tests/cases/`, `tests/faults/`, `tests/python/` | test inputs written here, planted fault patches, tests of the scripts |
