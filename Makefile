@@ -85,7 +85,8 @@ mirror-op:
 	  echo "$$corner $$temp C: $$(grep -E '^v[a-z_0-9]+ = ' $$run/run.log | tr '\n' ' ')"; \
 	done; done
 
-# one finger of each OTA signal-path device at code CODE, on the schematic, at every corner and temperature
+# one finger of each OTA signal-path device at code CODE, on the schematic, at every corner and temperature;
+# the models' cap corner stays nominal, so the load figure is the tt one
 CODE ?= 5
 ota-op:
 	@rm -rf build/ota_op && mkdir -p build/ota_op
@@ -95,7 +96,7 @@ ota-op:
 	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner" > $$run/models.spice && \
 	  printf '.temp %s\n.param code=%s\n' $$temp $(CODE) > $$run/setup.spice && \
 	  (cd $$run && ngspice -b ../../../benches/checks/ota_op.sp > run.log 2>&1) || exit 1; \
-	  echo "== $$corner $$temp C, code $(CODE)"; grep -E '(: id |_pf = |M3c gate)' $$run/run.log; \
+	  echo "== $$corner $$temp C, code $(CODE)"; grep -E '(: id |_pf = |M3c gate|^bias: )' $$run/run.log; \
 	done; done
 
 clean:

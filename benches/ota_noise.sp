@@ -85,6 +85,20 @@ if abs(cm_out - 0.9) > 0.02 | abs(diff) > 0.01 | abs(cm_in - 0.2) > 0.02
   echo "Error: operating point off: output CM $&cm_out, differential $&diff, input CM $&cm_in"
 end
 
+* the replica at the code it chose
+let rcm_out = (v(ROUTP) + v(ROUTN)) / 2
+let rdiff = v(ROUTP) - v(ROUTN)
+let rcm_in = (v(RVGP) + v(RVGN)) / 2
+let routp = v(ROUTP)
+let routn = v(ROUTN)
+let rvgp = v(RVGP)
+let rvgn = v(RVGN)
+let rcmc = v(RCMC)
+echo "replica guard at 0 V: OUTP $&routp OUTN $&routn VGP $&rvgp VGN $&rvgn CMC $&rcmc"
+if abs(rcm_out - 0.9) > 0.02 | abs(rdiff) > 0.01 | abs(rcm_in - 0.2) > 0.02
+  echo "Error: replica operating point off: output CM $&rcm_out, differential $&rdiff, input CM $&rcm_in"
+end
+
 * KLU makes no noise plot, so the analysis runs on the sparse solver
 option sparse
 noise v(OUTP, OUTN) vdrive dec 20 20 20k 1

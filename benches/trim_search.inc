@@ -47,7 +47,9 @@ if $trim_ready
   set trim_low = 0
   foreach trim_try 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vsearch dc = $trim_try
-    * a UGF outside this sweep counts as a failed code
+    * a UGF outside this sweep counts as a failed code; the old plots go
+    * first, so that an ac analysis that stops leaves nothing to measure
+    destroy all
     ac dec 40 1e6 1e9
     let trim_gain = db(v($search_p) - v($search_n))
     let trim_top = vecmax(real(frequency))

@@ -145,7 +145,10 @@ Findings
        least 30 cycles, VBN from a replica of the CMFB device and C_r sized
        for under 5 mV of injection error.
      - ``ota_cm`` at nominal and over 40 samples, giving the rows
-       ``cm_error_nominal`` and ``cm_error``. Not built yet.
+       ``cm_error_nominal`` and ``cm_error``. Not built yet. The VBN replica
+       (``ota_cmfb_replica``, at the current density of M3c) is built, and
+       ``make ota-op`` puts CMC within -2 to +10 mV of VBN at code 5 over the
+       corners and temperatures on the schematic.
    * - DR8
      - The extracted netlist gives each MiM unit only its w and l, and the
        kit's mismatch exists only when ngspice evaluates the model under the
@@ -179,7 +182,9 @@ Findings
        0.20 V. C_p is stated once as about 0.6 pF, which gives a beta of 0.95
        in PHI2 and 0.93 in PHI1.
      - ``ota_loop`` prints ``crossover_mhz`` and ``beta`` so that they can be
-       compared with the UGF from ``ota_ac``. Not built yet.
+       compared with the UGF from ``ota_ac``. Not built yet. The input pair is
+       1 um long, and ``make ota-op`` gives the tail 0.338 V across it at ss,
+       -40 C and code 15 against a vdsat of 0.125 V.
    * - DR11
      - The settling and kT/C lines of the budget lacked the passive corners.
        At ss and -40 C, R_s = 20.2 kOhm and C_u = 295 fF give a time constant
@@ -641,6 +646,112 @@ the 30.0 uA at code 8, the failure paths of the three testbenches, the
 guard of the two MiM faults on the array width, and the refactored pair,
 ring check and device matcher, whose old cells build to the same GDS,
 netlists and LEF.
+
+Review of the OTA at schematic level
+------------------------------------
+
+The change that built the OTA as a schematic of primitive cells, with the
+compose layer, the trim search, ``ota_ac``, ``ota_trim`` and ``ota_noise``
+and the fault ``cascode_l_cut`` (commit 9dc766d), went through one fresh
+review that had only the issue text, the plan's Circuits, Budgets and
+Verification sections, the plan's review and the change. The review ran the
+cargo and Python tests, the three testbenches at every corner on the
+schematic, ``make ota-op`` at codes 5 and 15, and the fault on the schematic.
+It did not run the full sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Identifier
+     - Finding
+     - Severity
+     - State
+   * - O1
+     - The trim and figures tables of the OTA's note matched no run: the
+       UGFs differed by up to 0.25 MHz from a run of the commit, and no run
+       was named.
+     - minor
+     - Fixed. Both tables are taken from one named sign-off run.
+   * - O2
+     - Several ranges in the note (the M3c gate, the fold node and top-source
+       drain voltages) did not match ``make ota-op``, and the runs behind
+       the changes from the plan were not named.
+     - minor
+     - Fixed. The ranges are those of ``make ota-op``, which now also prints
+       the tail ratio, the fold node, the top-source drop and the margin of
+       M3c, and every change names the testbench run on a variant of the
+       description. Running the cascode change that way showed that 0.5 um
+       cascodes meet every row with the final bias network, so the cascodes
+       went back to the plan's 0.5 um.
+   * - O3
+     - The sink pair's description comment and its note still gave 12
+       fingers, 120 uA and 155 uA.
+     - minor
+     - Fixed. Both give 14 fingers, 105 uA and 135.6 uA, and the note's
+       table is taken from a named sign-off run.
+   * - O4
+     - The guard was tested only at 30 mV of output CM error, and the
+       ``ota_trim`` logic had no test.
+     - minor
+     - Fixed. ``test_ota_ac.py`` puts each of the three guard terms just past
+       and just inside its bound (21 and 19 mV, 21 and 19 mV, 11 and 9 mV),
+       and ``test_ota_trim.py`` tests a rising current, a falling step in
+       either half of the codes, a flat step and the guard.
+   * - O5
+     - The pick had no garbled-measurement case, and the compose limit of
+       10,000 instances and a port listed twice had no test.
+     - minor
+     - Fixed. ngspice hands the script no non-finite or non-positive UGF
+       (nan and inf are refused when the deck is read), so the case is a
+       crossing outside the sweep, which voids the run below the pick. The
+       compose tests hold 10,001 instances (refused), 10,000 (built) and a
+       port listed twice.
+   * - O6
+     - The operating points of the search are not guarded, and the replica
+       of ``ota_noise`` never printed its own.
+     - note
+     - Partly fixed. ``ota_noise`` prints and guards the replica at its
+       chosen code. The 16 points of the search at 27 C stay unguarded.
+   * - O7
+     - No ``[spice] options`` sets KLU, so the switch to the sparse solver
+       before ``.noise`` is not exercised.
+     - note
+     - Open. KLU for every simulation belongs to the change that cuts the
+       sign-off's CPU time. A run with ``.option klu`` added gave the same
+       10.6134 uV.
+   * - O8
+     - At ss, 125 C and code 15 the output range in saturation is narrower
+       than the plan's 0.45 to 1.35 V.
+     - note
+     - Stated in the OTA's note with the range from ``make ota-op``.
+   * - O9
+     - ``make ota-op`` keeps the nominal cap corner, so its load figure is
+       the tt one at every corner.
+     - note
+     - Stated in the note and beside the target.
+   * - O10
+     - The fault ``cascode_l_cut`` patches the cascode primitives, where
+       their lengths live, and is caught by the gain row.
+     - note
+     - No change.
+   * - O11
+     - The review rows of DR7 and DR10 were not brought up to date.
+     - note
+     - Fixed, with the VBN replica's offset and the tail's headroom.
+   * - O12
+     - A case written after the review showed that the trim search measured
+       the previous code's plot when a code's ac analysis stopped, so the
+       code took the previous code's UGF.
+     - minor
+     - Fixed. The search destroys the old plots before each ac analysis, so
+       a stopped analysis leaves no gain to measure and the code counts as
+       failed. ``test_a_stalled_code_below_the_pick_voids_the_run`` holds it.
+   * - O13
+     - The composite's check for two instances of one name compares each
+       instance with every earlier one, so 10,000 instances take about 1 s.
+     - note
+     - Open. It stays well inside the limit.
 
 Checked without a failing case
 ------------------------------

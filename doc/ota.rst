@@ -61,8 +61,13 @@ leg beside the VBS diode draws the VCP current from the pfet VCP diode.
 The fold sinks M3 and M4 carry 14 / 16 of the sink current and the CMFB
 devices M3c and M4c (gate CMC) the remaining eighth. The cascodes M5 to M8
 are held by the low-voltage bias: VCN and VCP come from narrow diodes of the
-cascodes' own 1 um length, so that the fold nodes sit near 0.2 to 0.35 V and
-the top sources' drains near 0.22 to 0.33 V below VDD at every corner.
+cascodes' own 1 um length. From code 5 to code 15 over every corner and
+temperature (``make ota-op``) the fold nodes sit at 0.18 to 0.35 V and the
+top sources' drains 0.18 to 0.33 V below VDD. Both rise with the current, so
+at ss, 125 C and code 15 the output range that keeps M5 and M7 in saturation
+is 0.49 to 1.33 V, narrower than the plan's 0.45 to 1.35 V. It still holds
+the full-scale outputs of 0.55 and 1.25 V, where the gain at that point is
+67.2 dB. CMC settles within -2 to +10 mV of VBN at code 5.
 
 In the CMFB the sense capacitors C_s (``ota_sense_cap``, four MiM units)
 join each output to CMC with the bottom plates on the output. The refresh
@@ -77,7 +82,8 @@ Devices
 
 Currents are at tt, 27 C and code 5, the code chosen at tt. VDS,sat is the
 kit model's vdsat at ss, 125 C and code 15, the worst corner for headroom.
-Both come from ``make ota-op`` (one finger of each device, schematic).
+Both come from ``make ota-op`` (one finger of each device, schematic), whose
+models keep the nominal cap corner.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +175,10 @@ Both come from ``make ota-op`` (one finger of each device, schematic).
      -
 
 C_s is 480 fF and C_r 120 fF at the nominal cap corner (MiM units of
-7.6 um). The gate of M3c (four fingers) is 150 to 155 fF, under C_s / 2.
+7.6 um). The gate of M3c (four fingers) is 149 to 163 fF over the corners,
+temperatures and codes 5 and 15, under C_s / 2. The tail carries 3.93 to
+3.98 times I_m, and at ss, -40 C and code 15 it keeps 0.338 V across it
+against a vdsat of 0.125 V.
 
 Trim
 ----
@@ -183,6 +192,9 @@ search on its DUT, and ``ota_noise`` on a replica OTA with its own supply and
 IBIAS whose code it applies to the DUT. The code found at 27 C is held at
 -40 and 125 C.
 
+The figures of this section and the next are from the sign-off run of
+9dc766d on the schematic.
+
 .. list-table:: Chosen code and UGF (MHz) with the ota_ac load
    :header-rows: 1
    :widths: 16 12 24 24 24
@@ -194,23 +206,25 @@ IBIAS whose code it applies to the DUT. The code found at 27 C is held at
      - 125 C
    * - tt
      - 5
-     - 47.36
-     - 39.22
-     - 32.13
+     - 47.14
+     - 39.17
+     - 32.09
    * - ss
      - 8
-     - 46.47
-     - 39.10
-     - 32.07
+     - 46.22
+     - 39.04
+     - 32.03
    * - ff
      - 2
-     - 46.57
-     - 38.66
-     - 31.84
+     - 46.34
+     - 38.56
+     - 31.82
 
-The ss corner needs three codes more than tt because its load capacitance is
-about 11 % higher. The UGF falls by 17 to 18 % from 27 C to 125 C at the held
-code, which leaves 1.8 to 2.1 MHz over the 30 MHz limit.
+The ss corner needs three codes more than tt, because its cap corner raises
+every MiM capacitance of the load and the CMFB by about 11 % (the kit's
+sw_cap_mim_ca of 2.0 fF/um2 rises by 0.23), and ff needs three fewer. The
+UGF falls by 17 to 18 % from 27 C to 125 C at the held code, which leaves
+1.8 to 2.1 MHz over the 30 MHz limit.
 
 Figures
 -------
@@ -232,9 +246,9 @@ Figures
      - 76.35 to 78.06
      - 71.43 to 74.22
    * - phase at the UGF (deg)
-     - 74.7 to 77.6
-     - 77.3 to 80.5
-     - 71.0 to 73.0
+     - 74.8 to 77.6
+     - 77.4 to 80.5
+     - 71.1 to 73.0
    * - input noise, 20 Hz to 20 kHz (uVrms)
      - 9.74 to 11.64
      - 9.88 to 11.68
@@ -247,7 +261,8 @@ Figures
 The ranges run over -40, 27 and 125 C. The gain is lowest at the full-scale
 outputs (0.55 and 1.25 V) at 125 C. ``ota_trim`` finds the supply current
 rising with every code at each corner (``monotonic = 1``), from 206.7 uA at
-code 0 to 391.0 uA at code 15 at tt and 27 C.
+code 0 to 391.0 uA at code 15 at tt and 27 C, with the least step
+12.2 uA.
 
 Noise
 -----
@@ -277,8 +292,8 @@ the integrated output noise power. The OTA's own dominant pole lies near
 
 The tail, the bias and the trim mirror add common-mode noise only, which the
 differential output rejects. A share is a sum of device powers over the
-total. At one point it was worked by hand from the per-device figures of
-the same run at tt and 27 C: each of the 8 CMFB fingers gives 10.550 mV at
+total. As a second check of the script, one share is recomputed from the
+per-device figures of the same run at tt and 27 C: each of the 8 CMFB fingers gives 10.550 mV at
 the output and the total is 57.891 mV, so their share is
 8 x 10.550^2 / 57.891^2 = 26.57 %, the script's figure. Shares of the
 input-referred noise differ by a few tenths of a percent (26.8 % for the
@@ -291,7 +306,7 @@ Hand checks
 At tt, 27 C and code 5 the operating point of ``make ota-op`` gives
 gm1 = 8 x 81.57 uS = 0.653 mS. The load of each output is 1.954 pF of MiM
 load in the testbench, plus C_s and C_r (0.600 pF), 2.554 pF in all, so
-gm1 / (2 pi C) = 40.7 MHz. ``ota_ac`` gives 39.2 MHz. The remaining 4 % is
+gm1 / (2 pi C) = 40.7 MHz. ``ota_ac`` gives 39.17 MHz. The remaining 4 % is
 the junction and overlap capacitance of the output devices, which the hand
 figure leaves out.
 

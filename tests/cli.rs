@@ -1,25 +1,8 @@
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::Command;
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("tumbl-cli-{}-{name}", std::process::id()));
-    std::fs::remove_dir_all(&dir).ok();
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn files_under(dir: &Path) -> Vec<PathBuf> {
-    let mut found = Vec::new();
-    for entry in std::fs::read_dir(dir).unwrap() {
-        let path = entry.unwrap().path();
-        if path.is_dir() {
-            found.extend(files_under(&path));
-        } else {
-            found.push(path);
-        }
-    }
-    found
-}
+mod common;
+use common::{build_into, files_under, scratch};
 
 struct Run {
     code: Option<i32>,
@@ -27,12 +10,8 @@ struct Run {
     written: Vec<PathBuf>,
 }
 
-fn build_into(description: &str, out: &Path) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_tumbl")).args(["build", description, "--out"]).arg(out).output().unwrap()
-}
-
 fn build(case: &str) -> Run {
-    let out = scratch(case.trim_end_matches(".toml"));
+    let out = scratch("cli", case.trim_end_matches(".toml"));
     let result = build_into(&format!("tests/cases/{case}"), &out);
     let written = files_under(&out);
     std::fs::remove_dir_all(&out).ok();
@@ -110,7 +89,7 @@ fn two_indexed_groups_in_one_row() {
 
 #[test]
 fn unwritable_output_leaves_nothing() {
-    let dir = scratch("blocked");
+    let dir = scratch("cli", "blocked");
     let blocker = dir.join("out");
     std::fs::write(&blocker, "a file where the build folder should be").unwrap();
     let result = build_into("tests/cases/small_array.toml", &blocker);
@@ -131,7 +110,7 @@ fn check_refuses_missing_layout() {
 
 /// Builds a description into a scratch folder and checks the GDS it wrote.
 fn build_and_check(cell: &str, description: &str) -> (Option<i32>, String) {
-    let out = scratch(&format!("check-{cell}"));
+    let out = scratch("cli", &format!("check-{cell}"));
     assert!(build_into(description, &out).status.success());
     let checked = Command::new(env!("CARGO_BIN_EXE_tumbl"))
         .args(["check", description])
@@ -159,7 +138,7 @@ fn check_exits_one_on_a_failing_array() {
 
 #[test]
 fn failed_rename_takes_back_the_views_already_placed() {
-    let out = scratch("rename");
+    let out = scratch("cli", "rename");
     // a folder where the GDS should go makes the second of three renames fail
     let blocker = out.join("gds/small_array.gds");
     std::fs::create_dir_all(&blocker).unwrap();
@@ -188,7 +167,7 @@ fn fingers_too_wide_for_the_latchup_reach_are_refused() {
 #[test]
 fn a_cascode_pair_parts_its_sources_with_breaks() {
     // sources of their own meet at every A|B boundary, so each takes a dummy on either side of a break
-    let out = scratch("pair_cascode");
+    let out = scratch("cli", "pair_cascode");
     let result = build_into("tests/cases/pair_cascode.toml", &out);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
     let spice = std::fs::read_to_string(out.join("netlist/pair_cascode.spice")).unwrap();
@@ -214,7 +193,7 @@ fn end_dummies_on_a_live_net_are_refused() {
 fn a_diode_and_a_mirror_build_and_pass_their_own_check() {
     // the gate net also has a rail above the row, so the two rails must be joined and nothing else
     for case in ["pair_diode", "pair_mirror"] {
-        let out = scratch(case);
+        let out = scratch("cli", case);
         let description = format!("tests/cases/{case}.toml");
         let result = build_into(&description, &out);
         assert!(result.status.success(), "{case}: {}", String::from_utf8_lossy(&result.stderr));

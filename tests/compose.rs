@@ -1,31 +1,12 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::time::{Duration, Instant};
 
+use tumbl::desc::composite::MAX_INSTANCES;
 use tumbl::desc::{self, Description};
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("tumbl-compose-{}-{name}", std::process::id()));
-    std::fs::remove_dir_all(&dir).ok();
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn files_under(dir: &Path) -> Vec<PathBuf> {
-    let mut found = Vec::new();
-    for entry in std::fs::read_dir(dir).unwrap() {
-        let path = entry.unwrap().path();
-        if path.is_dir() {
-            found.extend(files_under(&path));
-        } else {
-            found.push(path);
-        }
-    }
-    found
-}
-
-fn build_into(description: &str, out: &Path) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_tumbl")).args(["build", description, "--out"]).arg(out).output().unwrap()
-}
+mod common;
+use common::{build_into, files_under, scratch};
 
 struct Built {
     stdout: String,
@@ -34,7 +15,7 @@ struct Built {
 }
 
 fn build_good(case: &str) -> Built {
-    let out = scratch(case);
+    let out = scratch("compose", case);
     let result = build_into(&format!("tests/cases/compose/{case}.toml"), &out);
     assert!(result.status.success(), "{case}: {}", String::from_utf8_lossy(&result.stderr));
     let written = files_under(&out).iter().map(|p| p.strip_prefix(&out).unwrap().to_path_buf()).collect();
@@ -44,16 +25,36 @@ fn build_good(case: &str) -> Built {
 }
 
 fn refused(case: &str, key: &str) {
-    let out = scratch(case.trim_end_matches(".toml"));
-    let description = format!("tests/cases/compose/{case}");
-    let result = build_into(&description, &out);
+    refused_at(&format!("tests/cases/compose/{case}"), key);
+}
+
+fn refused_at(description: &str, key: &str) {
+    let case = Path::new(description).file_stem().unwrap().to_string_lossy();
+    let out = scratch("compose", &case);
+    let result = build_into(description, &out);
     let written = files_under(&out);
     std::fs::remove_dir_all(&out).ok();
     let stderr = String::from_utf8_lossy(&result.stderr);
     assert_eq!(result.status.code(), Some(2), "{case}: {stderr}");
-    assert!(stderr.contains(&description), "{case} names no file: {stderr}");
+    assert!(stderr.contains(description), "{case} names no file: {stderr}");
     assert!(stderr.contains(key), "{case} names no key {key}: {stderr}");
     assert!(written.is_empty(), "{case} left views behind: {written:?}");
+}
+
+/// A composite of `count` nswitch instances in parallel, written beside a copy of nswitch.toml.
+fn parallel_switches(count: usize) -> (PathBuf, String) {
+    let folder = scratch("compose", &format!("parallel_{count}_cells"));
+    std::fs::copy("tests/cases/compose/nswitch.toml", folder.join("nswitch.toml")).unwrap();
+    let cell = format!("parallel_{count}");
+    let mut text = format!("cell = \"{cell}\"\nports = [\"A\", \"B\", \"EN\", \"VSS\"]\n");
+    for i in 0..count {
+        text.push_str(&format!(
+            "\n[[instance]]\nname = \"pass{i}\"\ncell = \"nswitch\"\nnets = {{ EN = \"EN\", A = \"A\", B = \"B\", VSS = \"VSS\" }}\n"
+        ));
+    }
+    let path = folder.join(format!("{cell}.toml"));
+    std::fs::write(&path, text).unwrap();
+    (folder, path.to_string_lossy().into_owned())
 }
 
 fn subckt_line(spice: &str) -> &str {
@@ -180,6 +181,39 @@ fn a_net_name_that_is_not_plain_is_refused() {
 #[test]
 fn a_composite_that_names_a_primitive_is_refused() {
     refused("primitive_composite.toml", "instance");
+}
+
+#[test]
+fn a_port_listed_twice_is_refused() {
+    refused("twice_listed_port.toml", "ports[3]: 'A' is listed twice");
+}
+
+#[test]
+fn one_instance_past_the_limit_is_refused() {
+    let count = MAX_INSTANCES + 1;
+    let (folder, description) = parallel_switches(count);
+    refused_at(&description, &format!("instance: {count} instances, more than the {MAX_INSTANCES}"));
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn exactly_the_limit_of_instances_builds() {
+    let (folder, description) = parallel_switches(MAX_INSTANCES);
+    let out = scratch("compose", "parallel_out");
+    let started = Instant::now();
+    let result = build_into(&description, &out);
+    let took = started.elapsed();
+    let spice = std::fs::read_to_string(out.join(format!("netlist/parallel_{MAX_INSTANCES}.spice"))).unwrap_or_default();
+    std::fs::remove_dir_all(&out).ok();
+    std::fs::remove_dir_all(&folder).ok();
+
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    assert_eq!(subckt_line(&spice), format!(".subckt parallel_{MAX_INSTANCES} A B EN VSS"));
+    let lines = instance_lines(&spice);
+    assert_eq!(lines.len(), MAX_INSTANCES);
+    assert_eq!(lines[0], "Xpass0 EN A B VSS nswitch");
+    assert_eq!(lines[MAX_INSTANCES - 1], format!("Xpass{} EN A B VSS nswitch", MAX_INSTANCES - 1));
+    assert!(took < Duration::from_secs(5), "{MAX_INSTANCES} instances took {took:?}");
 }
 
 #[test]

@@ -99,6 +99,13 @@ let gds = @m.xdut.xtail.xm0_0.msky130_fd_pr__pfet_01v8[gds] * 1e6
 let vds = abs(@m.xdut.xtail.xm0_0.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xdut.xtail.xm0_0.msky130_fd_pr__pfet_01v8[vdsat])
 echo "M0: id $&id uA gm $&gm uS gmbs $&gmbs uS gds $&gds uS vds $&vds V vdsat $&vdsat V"
+let itail = 16 * abs(@m.xdut.xtail.xm0_0.msky130_fd_pr__pfet_01v8[id])
+let imaster = 4 * abs(@m.xdut.xdiode.xmpd_0.msky130_fd_pr__pfet_01v8[id])
+let tail_ratio = itail / imaster
+let fold = v(xdut.FOLDP)
+let top_drop = 1.8 - v(xdut.TOPP)
+let margin3c = @m.xdut.xcmfb.xm3c_0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcmfb.xm3c_0.msky130_fd_pr__nfet_01v8[vdsat]
+echo "bias: tail over master current $&tail_ratio, fold node $&fold V, top source drop $&top_drop V, M3c VDS less vdsat $&margin3c V"
 let cgg = 4e15 * @m.xdut.xcmfb.xm3c_0.msky130_fd_pr__nfet_01v8[cgg]
 let cmc_v = v(CMC)
 let vbn_v = v(xdut.VBN)

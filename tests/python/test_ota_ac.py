@@ -1,9 +1,9 @@
 import math
 import re
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+import deck
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "ota_ac.sp"
@@ -29,7 +29,7 @@ def expected_gain(scale=1.0):
     return 20 * math.log10(gm(PICK) * scale * ROUT)
 
 
-def run(temp=27, tc=0.0, kcm=1.0, vref=0.9, kn=1.0, kp=1.0, igate=0.0):
+def run(temp=27, tc=0.0, kcm=1.0, vref=0.9, kn=1.0, kp=1.0, igate=0.0, idiff=0.0):
     title, body = BENCH.read_text().split("\n", 1)
     assert "$ROOT/benches/trim_search.inc" in body
     body = body.replace("$ROOT", str(ROOT))
@@ -45,22 +45,13 @@ def run(temp=27, tc=0.0, kcm=1.0, vref=0.9, kn=1.0, kp=1.0, igate=0.0):
         "ota_kn": kn,
         "ota_kp": kp,
         "ota_igate": igate,
+        "ota_idiff": idiff,
     }
     head = [title, ".param vdd=1.8"]
     head += [f".param {name}={value:.9e}" for name, value in params.items()]
     head += [f".include {STUB}", f".temp {temp}"]
 
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "ota_ac.sp"
-        path.write_text("\n".join(head) + "\n" + body)
-        result = subprocess.run(
-            ["ngspice", "-b", str(path)],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            timeout=120,
-        )
-    return result.stdout + result.stderr
+    return deck.run("\n".join(head) + "\n" + body, "ota_ac.sp")
 
 
 def figures(log):
@@ -89,6 +80,18 @@ def output_cm(log):
 def input_cm(log):
     guard = guards(log)[0]
     return (guard["vgp"] + guard["vgn"]) / 2
+
+
+def offsets(log):
+    # output CM, input CM and differential output, each less its target
+    found = {}
+    for held, guard in guards(log).items():
+        found[held] = {
+            "output CM": (guard["outp"] + guard["outn"]) / 2 - 0.9,
+            "input CM": (guard["vgp"] + guard["vgn"]) / 2 - 0.2,
+            "differential": guard["outp"] - guard["outn"] - held,
+        }
+    return found
 
 
 def errors(log):
@@ -140,6 +143,42 @@ class OtaAc(unittest.TestCase):
         self.assertAlmostEqual(output_cm(log), 0.915, delta=1e-3, msg=log)
         self.assertAlmostEqual(input_cm(log), 0.2, delta=1e-3, msg=log)
         self.assertHealthy(log)
+
+    def assertOffset(self, log, term, offset):
+        measured = offsets(log)
+        self.assertEqual(sorted(measured), sorted(HELD), log)
+        for held, terms in measured.items():
+            for name, value in terms.items():
+                expected = offset if name == term else 0.0
+                self.assertAlmostEqual(value, expected, delta=5e-4, msg=f"{name} at {held} V\n{log}")
+
+    def test_each_guard_term_trips_just_past_its_bound(self):
+        # With the CM control cut, vref sets the output CM and an equal input
+        # leakage brings the input CM back to VCMI.
+        cases = (
+            ("output CM", {"kcm": 0, "vref": 0.921, "igate": 21e-15}, 0.021),
+            ("input CM", {"igate": 21e-15}, -0.021),
+            ("differential", {"idiff": 11e-15}, 0.011),
+        )
+        for term, options, offset in cases:
+            with self.subTest(term):
+                log = run(**options)
+                self.assertOffset(log, term, offset)
+                off = [line for line in errors(log) if line.startswith("Error: operating point off at ")]
+                self.assertEqual(len(off), 3, log)
+                self.assertEqual(figures(log).get("trim_code"), PICK, log)
+
+    def test_each_guard_term_passes_just_inside_its_bound(self):
+        cases = (
+            ("output CM", {"kcm": 0, "vref": 0.919, "igate": 19e-15}, 0.019),
+            ("input CM", {"igate": 19e-15}, -0.019),
+            ("differential", {"idiff": 9e-15}, 0.009),
+        )
+        for term, options, offset in cases:
+            with self.subTest(term):
+                log = run(**options)
+                self.assertOffset(log, term, offset)
+                self.assertHealthy(log)
 
     def test_a_gain_that_never_crosses_0_db_voids_the_run(self):
         # At 125 C the stub's gm is 1e-5 or 30 times its 27 C value, so the gain

@@ -1,9 +1,9 @@
 import math
 import re
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
+
+import deck
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "benches" / "trim_search.inc"
@@ -12,13 +12,16 @@ STUB = ROOT / "tests" / "cases" / "trim_search" / "stub_ota.sp"
 # a failed code has too little gain ever to reach 0 dB
 FAILS = None
 
+# above 0 dB up to the top of the sweep at 1 GHz
+TOO_FAST = 2000
+
 # UGF in MHz at codes 0 to 15, code 5 just under 38 MHz and code 6 just over
 RISING = [38.5 + (code - 6) for code in range(16)]
 
 DECK = """\
 trim search stub bench
 .include {stub}
-xota inp inn outp outn trim0 trim1 trim2 trim3 stub_ota {gm} tc={tc}
+xota inp inn outp outn trim0 trim1 trim2 trim3 stub_ota {gm} tc={tc} stall={stall}
 vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac -0.5
 bbenchtemp bench_temper 0 v=temper
@@ -45,32 +48,23 @@ echo "bench: after the search at $&bench_temp C with code $&bench_code, trim_cod
 """
 
 
-def run(ugf_mhz, temp=27, tc=0, source="vsearch", search_p=True):
+def run(ugf_mhz, temp=27, tc=0, source="vsearch", search_p=True, stall=-1):
     # differential gain is gm / (s * 1 pF) across the stub's load
     gm = " ".join(
         f"g{code}={1e-12 if f is FAILS else 2 * math.pi * 1e-12 * f * 1e6:.6e}"
         for code, f in enumerate(ugf_mhz)
     )
-    deck = DECK.format(
+    text = DECK.format(
         stub=STUB,
         script=SCRIPT,
         gm=gm,
         tc=tc,
+        stall=stall,
         temp=temp,
         source=source,
         search_p="set search_p = outp" if search_p else "",
     )
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "bench.sp"
-        path.write_text(deck)
-        result = subprocess.run(
-            ["ngspice", "-b", str(path)],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            timeout=120,
-        )
-    return result.stdout + result.stderr
+    return deck.run(text, "bench.sp")
 
 
 def figures(log):
@@ -127,6 +121,25 @@ class TrimSearch(unittest.TestCase):
         ugf = list(RISING)
         ugf[2] = FAILS
         log = run(ugf)
+        self.assertTrue(any(line.startswith("Error: trim search: code 2 ") for line in errors(log)), log)
+        self.assertNotIn("trim_found = 1", log)
+        self.assertIsNone(codes(log)[2][0])
+
+    def test_a_crossing_above_the_sweep_below_the_pick_voids_the_run(self):
+        ugf = list(RISING)
+        ugf[2] = TOO_FAST
+        log = run(ugf)
+        self.assertTrue(any(line.startswith("Error: trim search: code 2 ") for line in errors(log)), log)
+        self.assertNotIn("trim_found = 1", log)
+        self.assertIsNone(codes(log)[2][0])
+
+    def test_a_stalled_code_leaves_the_error_of_ngspice(self):
+        log = run(RISING, stall=2)
+        self.assertIn("Error: The operating point could not be simulated successfully.", errors(log), log)
+        self.assertIn("ac simulation(s) aborted", log)
+
+    def test_a_stalled_code_below_the_pick_voids_the_run(self):
+        log = run(RISING, stall=2)
         self.assertTrue(any(line.startswith("Error: trim search: code 2 ") for line in errors(log)), log)
         self.assertNotIn("trim_found = 1", log)
         self.assertIsNone(codes(log)[2][0])

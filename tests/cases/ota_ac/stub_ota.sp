@@ -24,9 +24,11 @@ bdiffn vss outn i = v(gm, vss) * v(scale, vss) * v(vgp, vgn) / 2
 
 * input leakage
 * ota_igate is drawn from each input, which lowers VGP and VGN by
-* ota_igate times the bench's 1 TOhm feeds.
-igatep vgp vss dc {ota_igate}
-igaten vgn vss dc {ota_igate}
+* ota_igate times the bench's 1 TOhm feeds. ota_idiff is drawn from VGP and
+* returned into VGN on top of it, which the differential loop turns into an
+* output offset of ota_idiff times 1 TOhm.
+igatep vgp vss dc {ota_igate + ota_idiff / 2}
+igaten vgn vss dc {ota_igate - ota_idiff / 2}
 
 * cm control
 bcmp outp vss i = ota_kcm * (v(cmc, vss) - 0.7) / ota_rout

@@ -1,0 +1,7 @@
+cell = "twice_listed_port"
+ports = ["A", "B", "EN", "A", "VSS"]
+
+[[instance]]
+name = "pass"
+cell = "nswitch"
+nets = { EN = "EN", A = "A", B = "B", VSS = "VSS" }
