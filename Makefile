@@ -73,31 +73,28 @@ sink-vdsat:
 	cd build/sink_vdsat && ngspice -b ../../benches/checks/sink_vdsat.sp > run.log 2>&1
 	@grep -E '^(vdsat_v|vstar_v) = ' build/sink_vdsat/run.log
 
-# the trim mirror's unit, cascode and switch at code 15 on the schematic, at every corner and temperature
-mirror-op:
-	@rm -rf build/mirror_op && mkdir -p build/mirror_op
-	@for corner in tt ss ff; do for temp in -40 27 125; do \
-	  run=build/mirror_op/$$corner$$temp && mkdir -p $$run && \
-	  cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $$run/.spiceinit && \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner" > $$run/models.spice && \
-	  echo ".temp $$temp" > $$run/temp.spice && \
-	  (cd $$run && ngspice -b ../../../benches/checks/mirror_op.sp > run.log 2>&1) || exit 1; \
-	  echo "$$corner $$temp C: $$(grep -E '^v[a-z_0-9]+ = ' $$run/run.log | tr '\n' ' ')"; \
-	done; done
-
-# one finger of each OTA signal-path device at code CODE, on the schematic, at every corner and temperature;
-# the models' cap corner stays nominal, so the load figure is the tt one
+# a check deck of benches/checks at every corner and temperature, on the schematic; the models'
+# cap corner stays nominal; $(1) names the deck and $(2) the lines of its log to show
 CODE ?= 5
-ota-op:
-	@rm -rf build/ota_op && mkdir -p build/ota_op
+define corner_checks
+	@rm -rf build/$(1) && mkdir -p build/$(1)
 	@for corner in tt ss ff; do for temp in -40 27 125; do \
-	  run=build/ota_op/$$corner$$temp && mkdir -p $$run && \
+	  run=build/$(1)/$$corner$$temp && mkdir -p $$run && \
 	  cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $$run/.spiceinit && \
 	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner" > $$run/models.spice && \
 	  printf '.temp %s\n.param code=%s\n' $$temp $(CODE) > $$run/setup.spice && \
-	  (cd $$run && ngspice -b ../../../benches/checks/ota_op.sp > run.log 2>&1) || exit 1; \
-	  echo "== $$corner $$temp C, code $(CODE)"; grep -E '(: id |_pf = |M3c gate|^bias: )' $$run/run.log; \
+	  (cd $$run && ngspice -b ../../../benches/checks/$(1).sp > run.log 2>&1) || exit 1; \
+	  echo "== $$corner $$temp C"; grep -E '$(2)' $$run/run.log; \
 	done; done
+endef
+
+# the trim mirror's unit, cascode and switch at code 15
+mirror-op:
+	$(call corner_checks,mirror_op,^v[a-z_0-9]+ = )
+
+# one finger of each OTA signal-path device and the bias at code CODE
+ota-op:
+	$(call corner_checks,ota_op,(: id |_pf = |M3c gate|^bias: ))
 
 clean:
 	rm -rf build target

@@ -1,6 +1,7 @@
 ota open-loop gain and unity-gain frequency at the trim code chosen at 27 C
-* The PHI2 load of each output is the plan's, in kit MiM capacitors so that the
-* cap corner moves it: 1 pF external, and 0.97 pF for the feedback network in
+* The PHI2 load of each output is that of the TUMBL architecture (section
+* Circuits), in kit MiM capacitors so that the cap corner moves it: 1 pF
+* external, and 0.97 pF for the feedback network in
 * series with the input capacitance plus wiring. The sense and refresh
 * capacitors are inside the OTA. Both loops are closed at DC only: each output
 * reaches its input through 1 TOhm and a source of VCMI - VCMO (less half the

@@ -82,10 +82,10 @@ Findings
        27 and 125 C.
      - Spec rows ``ota_dc_gain`` from ``ota_ac`` and ``code_match`` from
        ``dac_codes``, each at the three temperatures. ``ota_dc_gain`` is met
-       on the schematic (69.4 dB at least, at ff and 125 C and a full-scale
-       output) and ``make ota-op`` shows every VDS,sat of M0 to M10 at or
-       under 0.182 V at ss, 125 C and code 15. ``code_match`` comes with the
-       DAC stage.
+       on the schematic (66.1 dB at least, at ff and 125 C and a full-scale
+       output, in the sign-off run of 8965e68) and ``make ota-op`` shows every
+       VDS,sat of M0 to M10 at or under 0.182 V at ss, 125 C and code 15.
+       ``code_match`` comes with the DAC stage.
    * - DR4
      - With 1 um long fold sinks at 120 uA, their in-band flicker noise is
        25.6 to 28.3 uV per side referred to the input, and ``inband_noise``
@@ -99,9 +99,9 @@ Findings
      - Spec row ``inband_noise`` from ``dac_noise``, which prints each
        device's share of the noise, comes with ``dac_core``. The stretch row
        ``ota_input_noise`` of ``ota_noise`` prints the OTA's own figure
-       (9.6 to 11.7 uV on the schematic) and each instance's share. The
-       CMFB devices at a quarter of the sink current gave 17.2 uV, so they
-       carry an eighth.
+       (9.6 to 11.7 uV on the schematic in the sign-off run of 8965e68) and
+       each instance's share. The CMFB devices at a quarter of the sink current
+       gave 17.2 uV, so they carry an eighth.
    * - DR5
      - The replica ``ota`` of the trim search shared VDD with the DUT.
        ``dac_supply`` then read 589 uA at ss and 125 C for a stage that draws
@@ -147,8 +147,8 @@ Findings
      - ``ota_cm`` at nominal and over 40 samples, giving the rows
        ``cm_error_nominal`` and ``cm_error``. Not built yet. The VBN replica
        (``ota_cmfb_replica``, at the current density of M3c) is built, and
-       ``make ota-op`` puts CMC within -2 to +10 mV of VBN at code 5 over the
-       corners and temperatures on the schematic.
+       ``make ota-op`` puts CMC within -5 to +9 mV of VBN at codes 4 and 15
+       over the corners and temperatures on the schematic.
    * - DR8
      - The extracted netlist gives each MiM unit only its w and l, and the
        kit's mismatch exists only when ngspice evaluates the model under the
@@ -255,8 +255,9 @@ their tests below.
        misses at 125 C, the bias is made to track gm.
      - ``ota_ac`` prints ``trim_code`` and the UGF at the run's temperature,
        and its log shows the search at 27 C. Built: the codes found at 27 C
-       (5, 8 and 2 at tt, ss and ff) give 31.8 to 32.1 MHz at 125 C on the
-       schematic. The bias has not had to track gm.
+       (4, 7 and 2 at tt, ss and ff) give 31.2 to 32.3 MHz at 125 C on the
+       schematic in the sign-off run of 8965e68. The bias has not had to track
+       gm.
    * - L2
      - M5 and M6 (and M7 and M8) share only their gate, so an A B B A row on
        one diffusion would join FOLDP to FOLDN or OUTP to OUTN at each A|B
@@ -311,7 +312,7 @@ their tests below.
      - ``ota_loop`` and ``ota_cm`` print the replica's code, which must equal
        that of ``ota_ac`` at the same corner. Not built yet. ``ota_noise``
        already runs the search on a replica and finds the codes of
-       ``ota_ac`` (5, 8 and 2 at tt, ss and ff). The ``ota_ac`` load is kit
+       ``ota_ac`` (4, 7 and 2 at tt, ss and ff). The ``ota_ac`` load is kit
        MiM capacitors.
 
 Review of dac_caparray
@@ -718,8 +719,8 @@ It did not run the full sign-off.
        before ``.noise`` is not exercised.
      - note
      - Open. KLU for every simulation belongs to the change that cuts the
-       sign-off's CPU time. A run with ``.option klu`` added gave the same
-       10.6134 uV.
+       sign-off's CPU time. The review's run of ``ota_noise`` at tt and 27 C
+       with ``.option klu`` added gave the same 10.6134 uV as without it.
    * - O8
      - At ss, 125 C and code 15 the output range in saturation is narrower
        than the plan's 0.45 to 1.35 V.
@@ -748,10 +749,10 @@ It did not run the full sign-off.
        a stopped analysis leaves no gain to measure and the code counts as
        failed. ``test_a_stalled_code_below_the_pick_voids_the_run`` holds it.
    * - O13
-     - The composite's check for two instances of one name compares each
-       instance with every earlier one, so 10,000 instances take about 1 s.
+     - The composite's check for two instances of one name compared each
+       instance with every earlier one, so 10,000 instances took about 1 s.
      - note
-     - Open. It stays well inside the limit.
+     - Fixed. The names go into a set.
 
 Checked without a failing case
 ------------------------------

@@ -60,14 +60,15 @@ leg beside the VBS diode draws the VCP current from the pfet VCP diode.
 
 The fold sinks M3 and M4 carry 14 / 16 of the sink current and the CMFB
 devices M3c and M4c (gate CMC) the remaining eighth. The cascodes M5 to M8
-are held by the low-voltage bias: VCN and VCP come from narrow diodes of the
-cascodes' own 1 um length. From code 5 to code 15 over every corner and
-temperature (``make ota-op``) the fold nodes sit at 0.18 to 0.35 V and the
-top sources' drains 0.18 to 0.33 V below VDD. Both rise with the current, so
-at ss, 125 C and code 15 the output range that keeps M5 and M7 in saturation
-is 0.49 to 1.33 V, narrower than the plan's 0.45 to 1.35 V. It still holds
-the full-scale outputs of 0.55 and 1.25 V, where the gain at that point is
-67.2 dB. CMC settles within -2 to +10 mV of VBN at code 5.
+are held by the low-voltage bias: VCN and VCP come from narrow diodes, the
+pfet one of the cascodes' 0.5 um length and the nfet one 1 um long, which
+keeps the fold nodes further from the sinks' triode edge at ff and -40 C.
+From code 4 to code 15 over every corner and temperature (``make ota-op``)
+the fold nodes sit at 0.18 to 0.37 V and the top sources' drains 0.17 to
+0.34 V below VDD. Both rise with the current, so at ss, 125 C and code 15
+the outputs keep M5 and M7 in saturation from 0.47 to 1.36 V, against the
+target of 0.45 to 1.35 V in the TUMBL architecture (section Circuits). CMC
+settles within -5 to +9 mV of VBN.
 
 In the CMFB the sense capacitors C_s (``ota_sense_cap``, four MiM units)
 join each output to CMC with the bottom plates on the output. The refresh
@@ -80,7 +81,7 @@ transmission gates, those to VBN and CMC single nfets, all of
 Devices
 -------
 
-Currents are at tt, 27 C and code 5, the code chosen at tt. VDS,sat is the
+Currents are at tt, 27 C and code 4, the code chosen at tt. VDS,sat is the
 kit model's vdsat at ss, 125 C and code 15, the worst corner for headroom.
 Both come from ``make ota-op`` (one finger of each device, schematic), whose
 models keep the nominal cap corner.
@@ -98,85 +99,85 @@ models keep the nominal cap corner.
    * - M1, M2
      - ota_input_pair
      - 8 x 11 / 1, pfet
-     - 51.8
+     - 49.4
      - 0.182
      - n-well on TAIL
    * - M0
      - ota_tail
      - 16 x 24 / 2, pfet
-     - 103.6
+     - 98.7
      - 0.170
      - 4 I_m
    * - M3, M4
      - ota_sink_pair
      - 14 x 24 / 4, nfet
-     - 89.5
+     - 85.3
      - 0.148
      - gate VBS
    * - M3c, M4c
      - ota_cmfb_pair
      - 4 x 3.5 / 2, nfet
-     - 13.3
+     - 12.6
      - 0.176
      - gate CMC
    * - M5, M6
      - ota_ncasc_pair
-     - 8 x 8 / 1, nfet
-     - 51.1
-     - 0.135
+     - 8 x 8 / 0.5, nfet
+     - 48.6
+     - 0.104
      - gate VCN
    * - M7, M8
      - ota_pcasc_pair
-     - 10 x 20 / 1, pfet
-     - 51.1
-     - 0.136
+     - 10 x 20 / 0.5, pfet
+     - 48.6
+     - 0.108
      - gate VCP
    * - M9, M10
      - ota_top_pair
      - 8 x 24 / 2, pfet
-     - 51.1
+     - 48.6
      - 0.170
      - 2 I_m
    * - VBP diode
      - ota_bias_diode
      - 4 x 24 / 2, pfet
-     - 26.3
+     - 25.0
      -
      - I_m
    * - bias legs
      - ota_bias_leg (three)
      - 1 x 24 / 2, pfet
-     - 6.6
+     - 6.25
      -
      - I_m / 4
    * - VBS diode, VCP leg
      - ota_sink_bias
      - 2 x 12 / 4 each, nfet
-     - 6.6
+     - 6.25
      -
      -
    * - VBN replica
      - ota_cmfb_replica
      - 2 x 3.5 / 2, nfet
-     - 6.6
+     - 6.25
      -
      - density of M3c
    * - VCN diode
      - ota_vcn_diode
      - 1 x 0.55 / 1, nfet
-     - 6.6
+     - 6.25
      -
      -
    * - VCP diode
      - ota_vcp_diode
-     - 1 x 1.2 / 1, pfet
-     - 6.6
+     - 1 x 0.7 / 0.5, pfet
+     - 6.25
      -
      -
 
 C_s is 480 fF and C_r 120 fF at the nominal cap corner (MiM units of
-7.6 um). The gate of M3c (four fingers) is 149 to 163 fF over the corners,
-temperatures and codes 5 and 15, under C_s / 2. The tail carries 3.93 to
+7.6 um). The gate of M3c (four fingers) is 148 to 162 fF over the corners,
+temperatures and codes 4 and 15, under C_s / 2. The tail carries 3.93 to
 3.98 times I_m, and at ss, -40 C and code 15 it keeps 0.338 V across it
 against a vdsat of 0.125 V.
 
@@ -193,7 +194,7 @@ IBIAS whose code it applies to the DUT. The code found at 27 C is held at
 -40 and 125 C.
 
 The figures of this section and the next are from the sign-off run of
-9dc766d on the schematic.
+8965e68 on the schematic.
 
 .. list-table:: Chosen code and UGF (MHz) with the ota_ac load
    :header-rows: 1
@@ -205,26 +206,27 @@ The figures of this section and the next are from the sign-off run of
      - 27 C
      - 125 C
    * - tt
-     - 5
-     - 47.14
-     - 39.17
-     - 32.09
+     - 4
+     - 45.94
+     - 38.07
+     - 31.17
    * - ss
-     - 8
-     - 46.22
-     - 39.04
-     - 32.03
+     - 7
+     - 45.15
+     - 38.09
+     - 31.21
    * - ff
      - 2
-     - 46.34
-     - 38.56
-     - 31.82
+     - 46.95
+     - 39.08
+     - 32.29
 
 The ss corner needs three codes more than tt, because its cap corner raises
 every MiM capacitance of the load and the CMFB by about 11 % (the kit's
-sw_cap_mim_ca of 2.0 fF/um2 rises by 0.23), and ff needs three fewer. The
+sw_cap_mim_ca of 2.0 fF/um2 rises by 0.23), and ff needs two fewer. The
 UGF falls by 17 to 18 % from 27 C to 125 C at the held code, which leaves
-1.8 to 2.1 MHz over the 30 MHz limit.
+1.2 to 2.3 MHz over the 30 MHz limit. A code steps the UGF by about 1.5 MHz
+at 27 C, so the code chosen gives 38.07 to 39.08 MHz there.
 
 Figures
 -------
@@ -238,31 +240,31 @@ Figures
      - ss
      - ff
    * - dc_gain_db, lowest of 0 and +/-0.7 V (dB)
-     - 71.46 to 75.18
-     - 71.29 to 76.52
-     - 69.44 to 73.24
+     - 67.95 to 70.33
+     - 68.24 to 70.91
+     - 66.07 to 68.28
    * - gain at zero output (dB)
-     - 74.57 to 76.40
-     - 76.35 to 78.06
-     - 71.43 to 74.22
+     - 70.31 to 71.58
+     - 71.90 to 73.38
+     - 67.91 to 69.60
    * - phase at the UGF (deg)
-     - 74.8 to 77.6
-     - 77.4 to 80.5
-     - 71.1 to 73.0
+     - 77.9 to 80.6
+     - 80.1 to 83.0
+     - 74.9 to 77.0
    * - input noise, 20 Hz to 20 kHz (uVrms)
-     - 9.74 to 11.64
-     - 9.88 to 11.68
-     - 9.64 to 11.58
+     - 9.68 to 11.61
+     - 9.82 to 11.65
+     - 9.59 to 11.57
    * - supply current at code 8 with IBIAS (uA)
-     - 302.7 to 307.3
-     - 302.7 to 307.1
-     - 302.7 to 307.6
+     - 302.8 to 307.3
+     - 302.8 to 307.1
+     - 302.6 to 307.6
 
 The ranges run over -40, 27 and 125 C. The gain is lowest at the full-scale
 outputs (0.55 and 1.25 V) at 125 C. ``ota_trim`` finds the supply current
 rising with every code at each corner (``monotonic = 1``), from 206.7 uA at
 code 0 to 391.0 uA at code 15 at tt and 27 C, with the least step
-12.2 uA.
+12.3 uA.
 
 Noise
 -----
@@ -270,8 +272,8 @@ Noise
 ``ota_noise`` runs ``.noise`` on the OTA in static PHI2 with both loops
 closed at DC, and ``scripts/noise_share.py`` sums each instance's share of
 the integrated output noise power. The OTA's own dominant pole lies near
-6 kHz, so the noise is taken through a gain that falls within the band. At tt and 27 C the input-referred noise is
-10.61 uVrms.
+10 kHz, so the noise is taken through a gain that falls within the band. At
+tt and 27 C the input-referred noise is 10.58 uVrms.
 
 .. list-table:: Share of the in-band noise power at tt and 27 C
    :header-rows: 1
@@ -280,43 +282,45 @@ the integrated output noise power. The OTA's own dominant pole lies near
    * - Instance
      - Share (%)
    * - fold sinks M3, M4
-     - 40.3
+     - 41.1
    * - CMFB devices M3c, M4c
-     - 26.6
+     - 26.8
    * - input pair M1, M2
-     - 26.5
+     - 25.6
    * - top sources M9, M10
-     - 6.5
-   * - every other instance
+     - 6.4
+   * - NMOS cascodes M5, M6
      - 0.1
+   * - every other instance
+     - under 0.01
 
 The tail, the bias and the trim mirror add common-mode noise only, which the
 differential output rejects. A share is a sum of device powers over the
 total. As a second check of the script, one share is recomputed from the
-per-device figures of the same run at tt and 27 C: each of the 8 CMFB fingers gives 10.550 mV at
-the output and the total is 57.891 mV, so their share is
-8 x 10.550^2 / 57.891^2 = 26.57 %, the script's figure. Shares of the
-input-referred noise differ by a few tenths of a percent (26.8 % for the
+per-device figures of the same run at tt and 27 C: each of the 8 CMFB
+fingers gives 6.586 mV at the output and the total is 36.013 mV, so their
+share is 8 x 6.586^2 / 36.013^2 = 26.75 %, the script's figure. Shares of
+the input-referred noise differ by a tenth of a percent (26.86 % for the
 CMFB devices), because the gain falls within the band and the sources differ
 in spectrum.
 
 Hand checks
 -----------
 
-At tt, 27 C and code 5 the operating point of ``make ota-op`` gives
-gm1 = 8 x 81.57 uS = 0.653 mS. The load of each output is 1.954 pF of MiM
+At tt, 27 C and code 4 the operating point of ``make ota-op`` gives
+gm1 = 8 x 78.78 uS = 0.630 mS. The load of each output is 1.954 pF of MiM
 load in the testbench, plus C_s and C_r (0.600 pF), 2.554 pF in all, so
-gm1 / (2 pi C) = 40.7 MHz. ``ota_ac`` gives 39.17 MHz. The remaining 4 % is
+gm1 / (2 pi C) = 39.3 MHz. ``ota_ac`` gives 38.07 MHz. The remaining 3 % is
 the junction and overlap capacitance of the output devices, which the hand
 figure leaves out.
 
 The output resistance from the same operating point is
-R_down = ((gm5 + gmb5) / gds5) x (ro1 || ro3 || ro3c) = 12.4 MOhm and
-R_up = ((gm7 + gmb7) / gds7) x ro9 = 52.5 MOhm, so R_out = 10.1 MOhm and
-gm1 R_out = 76.3 dB, against 76.2 dB from ``ota_ac`` at zero output.
+R_down = ((gm5 + gmb5) / gds5) x (ro1 || ro3 || ro3c) = 8.29 MOhm and
+R_up = ((gm7 + gmb7) / gds7) x ro9 = 21.6 MOhm, so R_out = 6.00 MOhm and
+gm1 R_out = 71.5 dB, against 71.58 dB from ``ota_ac`` at zero output.
 
-Changes from the plan
----------------------
+Changes from the architecture
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -324,20 +328,19 @@ Changes from the plan
 
    * - Change
      - Run that showed it
-   * - Cascodes M5 to M8 at 1 um instead of 0.5 um
-     - A schematic sweep of the OTA with 0.5 um cascodes gave 56 to 67 dB at
-       zero output over the nine corner points, under the 60 dB limit at ff.
-       At 1 um the same sweep gave 66 to 76 dB at the full-scale outputs.
    * - Tail at 2 um instead of 1 um
-     - With 1 um tail units on the 2 um diode's gate, the tail carried 4.8 to
-       5.6 times I_m over the corners instead of 4. With 2 um units it is
-       3.93 to 3.98 times.
+     - ``make ota-op CODE=5`` on a copy of the description with 12 / 1 um
+       tail units on the 24 / 2 um diode's gate gave 4.86 to 5.40 times I_m
+       over the corners instead of 4. With 24 / 2 um units it is 3.93 to
+       3.98 times.
    * - M3c at an eighth of the sink current and 2 um instead of a quarter
-     - ``ota_noise`` with M3c of 4 x 3.5 / 1 um at a quarter of the current
-       gave 17.2 uV at tt and 27 C, three quarters of it from M3c. At a
-       quarter with 4 x 3.5 / 2 um the fold node margin of M3c fell to
-       29 mV at ff and 125 C. The sinks therefore carry 14 / 16 (14 fingers
-       instead of 12).
+     - ``ota_noise`` at tt on a copy with M3c of 4 x 3.5 / 1 um at a quarter
+       of the current (12 sink fingers, a one-finger replica) gave
+       17.32 uV at 27 C, 75.0 % of it from M3c. With 4 x 3.5 / 2 um at a
+       quarter it gave 11.94 uV (47.3 % from M3c), and ``make ota-op`` put
+       M3c only 45 mV from triode at codes 0 and 5. The sinks therefore
+       carry 14 / 16 (14 fingers instead of 12), and the design gives
+       10.58 uV.
    * - C_s 480 fF and C_r 120 fF instead of about 200 and 50 fF
      - The MiM primitive's smallest unit is 7.6 um, which its two met5
        straps need, and C_r = C_s / 4 must be one whole unit.
@@ -374,8 +377,9 @@ more than 20 mV from VCMI.
      - one finger of each signal-path device at every corner and temperature,
        outside the sign-off
 
-The planted fault ``cascode_l_cut`` cuts the cascodes to 0.15 um, which gives
-39 to 59 dB, and is caught by the schematic item of ``ota_dc_gain``.
+The planted fault ``cascode_l_cut`` cuts the cascodes from 0.5 um to
+0.15 um, which gives 40.6 to 59.0 dB in ``ota_ac`` on the patched schematic,
+and is caught by the schematic item of ``ota_dc_gain``.
 
 Limits of this view
 -------------------

@@ -1,7 +1,7 @@
 ota_trim_mirror operating point of a reference unit and its cascode at code 15, schematic
 .include models.spice
 .include ../../netlist/ota_trim_mirror.spice
-.include temp.spice
+.include setup.spice
 
 xdut IBIAS OUT TRIM0 TRIM1 TRIM2 TRIM3 0 ota_trim_mirror
 vsupply vdd 0 1.8

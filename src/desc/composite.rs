@@ -1,7 +1,7 @@
 //! A composite description: instances of other cells and the nets between
 //! them. Without a tile plan it is the cell's schematic.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashSet};
 
 use serde::Deserialize;
 
@@ -50,12 +50,13 @@ impl Composite {
         if self.instances.len() > MAX_INSTANCES {
             return Err(format!("instance: {} instances, more than the {MAX_INSTANCES} that a composite may hold", self.instances.len()));
         }
+        let mut names = HashSet::new();
         for (i, instance) in self.instances.iter().enumerate() {
             let key = format!("instance[{i}]");
             if !plain(&instance.name) {
                 return Err(format!("{key}.name: '{}' is not a plain instance name", instance.name));
             }
-            if self.instances[..i].iter().any(|o| o.name == instance.name) {
+            if !names.insert(instance.name.as_str()) {
                 return Err(format!("{key}.name: '{}' names two instances", instance.name));
             }
             if !plain(&instance.cell) {
