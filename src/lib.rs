@@ -68,7 +68,7 @@ pub fn build(description: &Path) -> Result<Output, String> {
             let spice = circuit.to_spice(&format!("tumbl build {source}"));
             Ok(Output::Schematic { cell: composite.cell, spice })
         }
-        _ => generate(description).map(Output::Layout),
+        primitive => views_of(&primitive, &source).map(Output::Layout),
     }
 }
 
@@ -79,7 +79,11 @@ pub fn generate(description: &Path) -> Result<Views, String> {
     if let desc::Description::Composite(composite) = &parsed {
         return Err(format!("{source}: {} is a schematic, whose layout views come with its tile plan", composite.cell));
     }
-    let built = prim::build(&parsed).map_err(|e| format!("{source}: {e}"))?;
+    views_of(&parsed, &source)
+}
+
+fn views_of(parsed: &desc::Description, source: &str) -> Result<Views, String> {
+    let built = prim::build(parsed).map_err(|e| format!("{source}: {e}"))?;
     let by = format!("tumbl build {source}");
     let ground: Vec<&str> = built.ground.iter().map(|s| s.as_str()).collect();
     Ok(Views {

@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::Command;
 
 mod common;
-use common::{build_into, files_under, scratch};
+use common::{build_into, check_run, files_under, scratch};
 
 struct Run {
     code: Option<i32>,
@@ -100,10 +100,7 @@ fn unwritable_output_leaves_nothing() {
 
 #[test]
 fn check_refuses_missing_layout() {
-    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
-        .args(["check", "tests/cases/small_array.toml", "tests/cases/no_such_layout.gds"])
-        .output()
-        .unwrap();
+    let result = check_run("tests/cases/small_array.toml", "tests/cases/no_such_layout.gds");
     assert_eq!(result.status.code(), Some(2));
     assert!(String::from_utf8_lossy(&result.stderr).contains("no_such_layout.gds"));
 }

@@ -1,12 +1,11 @@
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::time::{Duration, Instant};
 
 use tumbl::desc::composite::MAX_INSTANCES;
 use tumbl::desc::{self, Description};
 
 mod common;
-use common::{build_into, files_under, scratch};
+use common::{build_into, check_run, files_under, scratch};
 
 struct Built {
     stdout: String,
@@ -230,10 +229,7 @@ fn a_garbled_composite_is_refused() {
 
 #[test]
 fn check_refuses_a_composite() {
-    let result = Command::new(env!("CARGO_BIN_EXE_tumbl"))
-        .args(["check", "tests/cases/compose/tgate.toml", "tests/cases/compose/no_such_layout.gds"])
-        .output()
-        .unwrap();
+    let result = check_run("tests/cases/compose/tgate.toml", "tests/cases/compose/no_such_layout.gds");
     let stderr = String::from_utf8_lossy(&result.stderr);
     assert_eq!(result.status.code(), Some(2), "{stderr}");
     assert!(stderr.contains("tgate is a schematic"), "{stderr}");

@@ -45,8 +45,8 @@ impl Resolver {
         Ok(ports)
     }
 
+    /// A composite that its description's loading has validated.
     fn circuit(&mut self, composite: &Composite) -> Result<Circuit, String> {
-        composite.validate()?;
         let mut circuit = Circuit::new(composite.cell.clone());
         circuit.ports = composite.ports.clone();
         let mut reach: BTreeMap<&str, Vec<String>> = BTreeMap::new();
@@ -83,6 +83,7 @@ impl Resolver {
 
 /// The schematic of a composite whose instance cells are described beside it in `folder`.
 pub fn schematic(composite: &Composite, folder: &Path) -> Result<Circuit, String> {
+    composite.validate()?;
     let mut resolver = Resolver { folder: folder.to_path_buf(), ports: HashMap::new(), open: vec![composite.cell.clone()] };
     resolver.circuit(composite)
 }

@@ -156,7 +156,7 @@ impl AbbaPair {
             }
         }
         for net in self.ports() {
-            if net.is_empty() || !net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            if !super::name::plain_name(&net) {
                 return Err(format!("'{net}' is not a plain net name"));
             }
         }

@@ -5,6 +5,8 @@ use std::collections::{BTreeMap, HashSet};
 
 use serde::Deserialize;
 
+use super::name::plain_name as plain;
+
 /// Instances that one composite may hold.
 pub const MAX_INSTANCES: usize = 10_000;
 
@@ -25,10 +27,6 @@ pub struct Composite {
     pub ports: Vec<String>,
     #[serde(rename = "instance")]
     pub instances: Vec<Instance>,
-}
-
-fn plain(name: &str) -> bool {
-    !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
 impl Composite {

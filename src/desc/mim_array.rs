@@ -95,7 +95,7 @@ impl MimArray {
                 ));
             }
             for net in [g.top.as_str(), g.bottom.as_str()] {
-                if net.is_empty() || !net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                if !super::name::plain_name(net) {
                     return Err(format!("{key}: '{net}' is not a plain net name"));
                 }
             }

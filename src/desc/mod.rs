@@ -3,12 +3,14 @@
 pub mod abba_pair;
 pub mod composite;
 pub mod mim_array;
+pub mod name;
 pub mod res_array;
 pub mod trim_mirror;
 
 pub use abba_pair::{AbbaPair, Device, GateContacts, Ring, RingKind};
 pub use composite::{Composite, Instance};
 pub use mim_array::{Dummy, Group, MimArray, Side, Unit};
+pub use name::plain_name;
 pub use res_array::{Connect, Edge, End, Entry, Piece, ResArray, Resistor};
 pub use trim_mirror::{Leg, Token, TrimMirror};
 
@@ -91,7 +93,7 @@ pub fn parse(text: &str, source: &str) -> Result<Description, String> {
 
 fn checked_name(description: Description, source: &str) -> Result<Description, String> {
     let cell = description.cell();
-    if cell.is_empty() || !cell.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+    if !plain_name(cell) {
         return Err(format!("{source}: cell: '{cell}' is not a plain cell name"));
     }
     Ok(description)

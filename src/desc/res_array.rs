@@ -122,10 +122,6 @@ pub struct ResArray {
     pub entries: Vec<Entry>,
 }
 
-fn plain_net(net: &str) -> bool {
-    !net.is_empty() && net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
-}
-
 impl ResArray {
     /// Segment width in nm, one of the kit's widths.
     pub fn width(&self) -> Result<i64, String> {
@@ -269,7 +265,7 @@ impl ResArray {
         if self.entries.is_empty() {
             return Err("resistor: no resistors".into());
         }
-        if !plain_net(&self.substrate) {
+        if !super::name::plain_name(&self.substrate) {
             return Err(format!("substrate: '{}' is not a plain net name", self.substrate));
         }
         for (i, e) in self.entries.iter().enumerate() {
@@ -285,7 +281,7 @@ impl ResArray {
                 return Err(format!("{key}.count: a family needs at least one member"));
             }
             for (net, which) in [(&e.a, "a"), (&e.b, "b")] {
-                if !plain_net(net) {
+                if !super::name::plain_name(net) {
                     return Err(format!("{key}.{which}: '{net}' is not a plain net name"));
                 }
             }

@@ -168,7 +168,7 @@ impl TrimMirror {
         }
         let ports = self.ports();
         for (i, net) in ports.iter().enumerate() {
-            if net.is_empty() || !net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            if !super::name::plain_name(net) {
                 return Err(format!("'{net}' is not a plain net name"));
             }
             if ports[..i].contains(net) {

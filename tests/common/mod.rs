@@ -25,3 +25,7 @@ pub fn files_under(dir: &Path) -> Vec<PathBuf> {
 pub fn build_into(description: &str, out: &Path) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_tumbl")).args(["build", description, "--out"]).arg(out).output().unwrap()
 }
+
+pub fn check_run(description: &str, layout: &str) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_tumbl")).args(["check", description, layout]).output().unwrap()
+}
