@@ -102,6 +102,7 @@ end
 * KLU makes no noise plot, so the analysis runs on the sparse solver
 option sparse
 noise v(OUTP, OUTN) vdrive dec 20 20 20k 1
+.include $ROOT/benches/noise_plot_guard.inc
 let input_uv = 1e6 * inoise_total
 let output_uv = 1e6 * onoise_total
 echo "input_noise_uvrms = $&input_uv"

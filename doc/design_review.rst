@@ -228,10 +228,11 @@ Later findings
 --------------
 
 The design review of the plan (Design review of the architecture, section
-Later findings) adds five findings: L1 from the second review of the plan,
-and L2 to L5 from one further review, whose cases were worked from the
-plan's rules and the kit's Magic tech file. The project carries them with
-their tests below.
+Later findings) adds ten findings: L1 from the second review of the plan, L2
+to L5 from one further review, whose cases were worked from the plan's rules
+and the kit's Magic tech file, and L6 to L10 on the solver, the CPU budget
+and the testbenches of the loop. The project carries them with their tests
+below.
 
 .. list-table::
    :header-rows: 1
@@ -314,6 +315,55 @@ their tests below.
        already runs the search on a replica and finds the codes of
        ``ota_ac`` (4, 7 and 2 at tt, ss and ff). The ``ota_ac`` load is kit
        MiM capacitors.
+   * - L6
+     - ngspice's KLU solver refuses ``.noise``. It prints an error, makes no
+       noise plot and exits with code 0, so the noise rows would get no
+       figure.
+     - serious
+     - Every noise testbench switches to ``option sparse`` in its control
+       script before the analysis and includes ``benches/noise_plot_guard.inc``
+       right after it, which prints a line beginning ``Error:`` (voiding the
+       run) when the current plot is not the noise summary.
+     - Built with KLU in the configuration's ``[spice] options``.
+       ``tests/python/test_noise_guard.py`` runs an RC deck under KLU without
+       the switch (the guard fires and no figure is printed), with it (the
+       figure of the sparse solver to five decimals, and kT/C in the band
+       within 1 %), and checks that ``ota_noise`` switches and guards.
+       ``ota_noise`` gives the same 9.59 to 11.65 uVrms under KLU as without
+       it (README, section Sign-off). ``dac_noise`` is not built yet.
+   * - L7
+     - At 2.3 s a clock cycle the transient testbenches would take about 90
+       of the 100 CPU minutes before the replica searches and the stage's
+       DRC, LVS and PEX.
+     - serious
+     - KLU for every simulation, and a budget in clock cycles for each
+       transient testbench, each from a computed ``.ic``, with ``ota_cm``
+       reading its CM error by Aitken's extrapolation.
+     - Partly built. KLU cuts the sign-off as it stands (README, section
+       Sign-off). The transient testbenches and their cycle budget come with
+       ``ota_cm``, ``cmfb_step`` and the stage.
+   * - L8
+     - The -40 C stand-in for the resistor temperature coefficients replaced
+       R_s alone and left the VCMI divider at its 27 C value.
+     - minor
+     - The stand-in replaces every res_xhigh_po segment with its hand value.
+     - Open. The pending row ``miss:xhigh_po_tempco`` lists it.
+   * - L9
+     - With a CM time constant near 7 ns, the kick recovery at 50 ns leaves
+       about 0.05 mV, too little for a hand check to tell a factor of 2.
+     - minor
+     - The deviation at 5, 10 and 15 ns gives a fitted time constant, which
+       is compared with the hand figure.
+     - Not built yet. It comes with ``cmfb_step``.
+   * - L10
+     - An operating-point guard that held the differential output within
+       10 mV of zero voided every testbench at a full-scale code.
+     - serious
+     - The guard holds the differential output within 10 mV of the value
+       that the testbench holds it at, (2k/14 - 1) x 0.7 V for code k.
+     - Built in ``ota_ac`` at its 0 and +/-0.7 V points
+       (``tests/python/test_ota_ac.py``). ``cmfb_step`` and ``dac_step`` are
+       not built yet.
 
 Review of dac_caparray
 ----------------------
@@ -718,9 +768,9 @@ It did not run the full sign-off.
      - No ``[spice] options`` sets KLU, so the switch to the sparse solver
        before ``.noise`` is not exercised.
      - note
-     - Open. KLU for every simulation belongs to the change that cuts the
-       sign-off's CPU time. The review's run of ``ota_noise`` at tt and 27 C
-       with ``.option klu`` added gave the same 10.6134 uV as without it.
+     - Fixed. Every simulation runs on KLU through ``[spice] options``, and
+       ``ota_noise`` switches to the sparse solver and guards its noise plot
+       (row L6).
    * - O8
      - At ss, 125 C and code 15 the output range in saturation is narrower
        than the plan's 0.45 to 1.35 V.
@@ -753,6 +803,100 @@ It did not run the full sign-off.
        instance with every earlier one, so 10,000 instances took about 1 s.
      - note
      - Fixed. The names go into a set.
+
+Repairs from the review of the primitives
+-----------------------------------------
+
+A review of the five primitives tried 46 bad descriptions derived from the
+committed ones and 40 random layout mutations of the transistor and
+resistor cells (seed 20261222). Three descriptions built a wrong cell that
+the check passed, three aborted on a failed allocation, and a resistor head
+short of one contact passed every check. The rows below give each repair
+with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - ``[a] drain = "TAIL"`` in ``ota_input_pair`` built eight fingers
+       shorted drain to source and dropped the FOLDP port.
+     - serious
+     - A device whose drain is its own or the common source is refused,
+       with the key of that drain.
+     - ``a_device_with_its_drain_on_its_source_is_refused``
+       (``tests/cases/pair_drain_on_source.toml`` through ``tumbl build``)
+       and ``either_device_with_its_drain_on_its_source_is_refused``.
+   * - P2
+     - The substrate ring of ``ota_input_pair`` on FOLDP tied the fold node
+       to the substrate, and the LEF marked FOLDP as a ground pin.
+     - serious
+     - Every primitive names its ``ground`` net. The substrate ring, and the
+       bulk of an nfet row, must be on it, and the LEF's ground pin is that
+       net. An n-well ring may sit on any net.
+     - ``a_substrate_ring_on_a_signal_net_is_refused``
+       (``pair_ring_on_signal.toml``) and
+       ``every_tap_and_substrate_bulk_is_on_the_ground_net``.
+   * - P3
+     - ``substrate = "VCMI"`` in ``dac_series_res`` shorted the divider's
+       tap to the substrate.
+     - serious
+     - The resistor array's ``substrate`` must be its ``ground`` net.
+     - ``a_resistor_substrate_off_the_ground_net_is_refused``
+       (``res_substrate_on_vcmi.toml``).
+   * - P4
+     - ``w_um = 1e9`` and ``fingers = 1000000000`` in ``ota_sink_pair`` and
+       ``l_um = 1e9`` in ``dac_series_res`` made ``tumbl build`` abort on a
+       failed allocation, and ``pitch_um = 1e9`` in ``dac_vcmi_decap`` was
+       refused without its key.
+     - serious
+     - Every size and count is bounded in ``desc::bounds`` before anything is
+       drawn, and refused past its bound with the file and the key. At the
+       bounds a build took at most 2.3 s and 195 MB (a pair of 200 fingers
+       of 14 by 100 um, a mirror of 399 places, a 32 by 32 MiM pattern of
+       100 um plates at 200 um, 2000 resistor segments of 500 um).
+     - ``absurd_sizes_and_counts_are_refused_before_drawing`` (the four
+       cases, each exiting 2 with no view written), and the tests of
+       ``tests/bounds.rs``, which put every bound at its value and just past
+       it.
+   * - P5
+     - A missing key was reported at line 1, column 1 with the file's
+       opening comment, and the trim mirror's ``output = "IBIAS"`` gave
+       "'IBIAS' names two ports" without a key.
+     - minor
+     - A missing key names the table that lacks it (the top-level table, a
+       header with its line, or an inline table). Two ports on one net name
+       both keys.
+     - ``a_missing_top_level_key_names_the_table`` and
+       ``a_port_named_twice_names_both_keys``.
+   * - P6
+     - One of the two licons on a head of a divider segment of
+       ``dac_series_res`` deleted passed every check, DRC and LVS, and moved
+       that segment by about 1.5 %.
+     - serious
+     - The resistor check counts each head's licon cuts against the full row
+       that the segment's width takes under the kit's rules (2 for the
+       1.41 um segment; 1, 1, 2, 4 and 8 across the kit's widths of 0.35 to
+       5.73 um) and fails a head with fewer or more.
+     - ``a_divider_head_one_licon_short_fails``,
+       ``a_head_is_held_to_its_full_row_of_licons``,
+       ``a_wider_array_is_held_to_its_own_row`` and
+       ``the_full_row_of_licons_grows_with_the_kit_width`` in
+       ``tests/check_res.rs``. The check's count uses the same rules as the
+       generator, so a wrong rule constant would mislead both. The table of
+       counts in the last test is the separate guard.
+   * - P7
+     - The sign-off spent most of its CPU time in the trim mirror's R+C
+       netlist on ngspice's default solver.
+     - minor
+     - Every simulation runs on KLU through ``[spice] options``, and the
+       noise analysis switches to the sparse solver (L6).
+     - The two sign-off runs in the README, section Sign-off.
 
 Checked without a failing case
 ------------------------------

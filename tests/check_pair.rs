@@ -22,7 +22,7 @@ fn description(fingers: usize, paired: bool) -> AbbaPair {
     let b = if paired { "[b]\nname = \"MB\"\ngate = \"GB\"\ndrain = \"DB\"\n" } else { "" };
     let text = format!(
         "cell = \"pair\"\nprimitive = \"abba_pair\"\ndevice = \"nfet_01v8\"\nw_um = 2.0\nl_um = 1.0\nfingers = {fingers}\n\
-         source = \"VSS\"\nbulk = \"VSS\"\ndummy_gate = \"VSS\"\n\
+         source = \"VSS\"\nbulk = \"VSS\"\nground = \"VSS\"\ndummy_gate = \"VSS\"\n\
          [a]\nname = \"MA\"\ngate = \"GA\"\ndrain = \"DA\"\n{b}[[ring]]\nkind = \"substrate\"\nnet = \"VSS\"\n"
     );
     let Description::AbbaPair(d) = parse(&text, "test").unwrap() else { panic!("an ABBA pair") };

@@ -2,26 +2,32 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary};
-use tumbl::check::{check_res_gds, ResReport};
+use tumbl::check::{check_res_gds, full_licon_row, ResReport};
 use tumbl::desc::{load, parse, Description, ResArray};
 use tumbl::geom::Rect;
 use tumbl::layout::{Cell, Library};
-use tumbl::tech::Layer;
+use tumbl::tech::{Layer, XHIGH_WIDTHS};
 
 const WIDTH: i64 = 1410;
 const LENGTH: i64 = 10_120;
 const HEAD: i64 = 2080;
 const PITCH: i64 = 1910;
 const ROW_PITCH: i64 = 20_000;
+/// Licons across a head of each kit width at the kit's 0.52 um spacing.
+const FULL_ROWS: [(i64, usize); 5] = [(350, 1), (690, 1), (1410, 2), (2850, 4), (5730, 8)];
 
 /// Three resistors in two rows: RA from A to B, RB of two segments from C
 /// to D, and RC from E to F.
 fn description() -> ResArray {
-    let text = "cell = \"res\"\nprimitive = \"res_array\"\nw_um = 1.41\nl_um = 10.12\nsubstrate = \"VSS\"\nrows = [\"RA RB\", \"RC\"]\n\
+    described("1.41")
+}
+
+fn described(w_um: &str) -> ResArray {
+    let text = "cell = \"res\"\nprimitive = \"res_array\"\nw_um = ".to_string() + w_um + "\nl_um = 10.12\nsubstrate = \"VSS\"\nground = \"VSS\"\nrows = [\"RA RB\", \"RC\"]\n\
         [[resistor]]\nname = \"RA\"\na = \"A\"\nb = \"B\"\n\
         [[resistor]]\nname = \"RB\"\na = \"C\"\nb = \"D\"\nsegments = 2\n\
         [[resistor]]\nname = \"RC\"\na = \"E\"\nb = \"F\"\n";
-    let Description::ResArray(d) = parse(text, "test").unwrap() else { panic!("a resistor array") };
+    let Description::ResArray(d) = parse(&text, "test").unwrap() else { panic!("a resistor array") };
     d
 }
 
@@ -36,10 +42,17 @@ struct Seg {
     trim: (i64, i64),
     /// The upper half of the body 0.2 um narrower than the lower half.
     neck: bool,
+    /// Licons added to the full row of the bottom and top heads, or taken from it.
+    extra: [i64; 2],
 }
 
 fn seg(bottom: &'static str, top: &'static str) -> Seg {
-    Seg { bottom, top, width: WIDTH, trim: (0, 0), neck: false }
+    Seg { bottom, top, width: WIDTH, trim: (0, 0), neck: false, extra: [0, 0] }
+}
+
+/// The full row of the widest kit width not above `width`.
+fn full_row(width: i64) -> i64 {
+    FULL_ROWS.iter().rev().find(|(w, _)| *w <= width).map_or(1, |(_, n)| *n as i64)
 }
 
 fn dummy() -> Seg {
@@ -48,6 +61,7 @@ fn dummy() -> Seg {
 
 struct Drawing {
     rows: Vec<Vec<Seg>>,
+    pitch: i64,
     ring: bool,
     /// Leave the urpm out.
     no_urpm: bool,
@@ -62,6 +76,7 @@ impl Default for Drawing {
                 vec![dummy(), seg("B", "A"), seg("#1", "C"), seg("#1", "D"), dummy()],
                 vec![dummy(), seg("F", "E"), dummy()],
             ],
+            pitch: PITCH,
             ring: true,
             no_urpm: false,
             well: false,
@@ -76,7 +91,7 @@ fn draw_cell(name: &str, d: &Drawing) -> Cell {
         let y = r as i64 * ROW_PITCH;
         let mut heads: Vec<[(Rect, &str); 2]> = Vec::new();
         for (c, s) in row.iter().enumerate() {
-            let x = c as i64 * PITCH;
+            let x = c as i64 * d.pitch;
             let poly = Rect::new(x, y - HEAD, x + s.width, y + LENGTH + HEAD);
             if s.neck {
                 top.add(Layer::Poly, Rect::new(x, poly.y0, x + s.width, y + LENGTH / 2));
@@ -87,8 +102,14 @@ fn draw_cell(name: &str, d: &Drawing) -> Cell {
             top.add(Layer::PolyRes, Rect::new(x, y + s.trim.0, x + s.width, y + LENGTH - s.trim.1));
             let bottom = Rect::new(x + 80, y - 2000, x + s.width - 80, y);
             let upper = Rect::new(x + 80, y + LENGTH, x + s.width - 80, y + LENGTH + 2000);
-            for (head, label) in [(bottom, s.bottom), (upper, s.top)] {
-                top.add(Layer::Licon, Rect::centered((head.x0 + head.x1) / 2, (head.y0 + head.y1) / 2, 190, 2000));
+            for ((head, label), extra) in [(bottom, s.bottom), (upper, s.top)].into_iter().zip(s.extra) {
+                // cuts spread evenly from one side of the head to the other
+                let count = full_row(s.width) + extra;
+                let step = if count > 1 { (head.width() - 190) / (count - 1) } else { 0 };
+                let first = if count > 1 { head.x0 } else { (head.x0 + head.x1) / 2 - 95 };
+                for i in 0..count {
+                    top.add(Layer::Licon, Rect::new(first + i * step, head.y0, first + i * step + 190, head.y1));
+                }
                 let li = head.grow(80);
                 if label.starts_with('#') {
                     top.add(Layer::Li1, li);
@@ -106,7 +127,7 @@ fn draw_cell(name: &str, d: &Drawing) -> Cell {
                 }
             }
         }
-        let poly = Rect::new(0, y - HEAD, row.len() as i64 * PITCH, y + LENGTH + HEAD);
+        let poly = Rect::new(0, y - HEAD, row.len() as i64 * d.pitch, y + LENGTH + HEAD);
         if !d.no_urpm {
             top.add(Layer::Urpm, poly.grow(200));
         }
@@ -213,6 +234,46 @@ fn a_kit_width_other_than_the_described_one_fails() {
 }
 
 #[test]
+fn the_full_row_of_licons_grows_with_the_kit_width() {
+    let rows: Vec<(i64, usize)> = XHIGH_WIDTHS.iter().map(|w| (*w, full_licon_row(*w))).collect();
+    assert_eq!(rows, FULL_ROWS);
+    // two cuts, one space and licon.8a either side make 1.06 um
+    assert_eq!((full_licon_row(1059), full_licon_row(1060)), (1, 2));
+}
+
+#[test]
+fn a_head_is_held_to_its_full_row_of_licons() {
+    // the full row, its outer cuts exactly at licon.8a
+    let full = judge("licon_full", &with(0, 1, seg("B", "A")));
+    assert!(full.passed(), "{}", full.text());
+    assert_eq!(full.full_heads, 16);
+
+    let short = judge("licon_short", &with(0, 1, Seg { extra: [0, -1], ..seg("B", "A") }));
+    let message = "segment at (2.615, 5.060) um has 1 licon on its top head at (2.615, 11.160) um, a full row across 1.410 um takes 2";
+    assert!(fails_with(&short, message), "{}", short.text());
+    assert_eq!(short.failures.len(), 1, "{}", short.text());
+
+    let over = judge("licon_over", &with(0, 1, Seg { extra: [1, 0], ..seg("B", "A") }));
+    assert!(fails_with(&over, "has 3 licons on its bottom head at (2.615, -1.040) um, a full row across 1.410 um takes 2"), "{}", over.text());
+    assert_eq!(over.failures.len(), 1, "{}", over.text());
+}
+
+#[test]
+fn a_wider_array_is_held_to_its_own_row() {
+    let rows = Drawing::default().rows.into_iter().map(|row| row.into_iter().map(|s| Seg { width: 2850, ..s }).collect()).collect();
+    let mut wide = Drawing { rows, pitch: 3350, ..Default::default() };
+    let report = judge_against("wide", &wide, &described("2.85"));
+    assert!(report.passed(), "{}", report.text());
+    assert!(report.segments.iter().all(|s| s.licons == [4, 4]), "{}", report.text());
+
+    // the two cuts of a 1.41 um head
+    wide.rows[0][1].extra = [-2, 0];
+    let report = judge_against("wide_short", &wide, &described("2.85"));
+    assert!(fails_with(&report, "has 2 licons on its bottom head at (4.775, -1.040) um, a full row across 2.850 um takes 4"), "{}", report.text());
+    assert_eq!(report.failures.len(), 1, "{}", report.text());
+}
+
+#[test]
 fn the_worst_width_is_found_in_either_order() {
     let mut first = Drawing::default();
     first.rows[0][1].width = WIDTH + 5;
@@ -296,7 +357,7 @@ fn segment_counts_and_nets_against_the_description() {
 
 #[test]
 fn parallel_segments_count_one_by_one() {
-    let text = "cell = \"res\"\nprimitive = \"res_array\"\nw_um = 1.41\nl_um = 10.12\nsubstrate = \"VSS\"\nrows = [\"RA RB\", \"RC\"]\n\
+    let text = "cell = \"res\"\nprimitive = \"res_array\"\nw_um = 1.41\nl_um = 10.12\nsubstrate = \"VSS\"\nground = \"VSS\"\nrows = [\"RA RB\", \"RC\"]\n\
         [[resistor]]\nname = \"RA\"\na = \"A\"\nb = \"B\"\n\
         [[resistor]]\nname = \"RB\"\na = \"C\"\nb = \"D\"\nsegments = 2\nconnect = \"parallel\"\n\
         [[resistor]]\nname = \"RC\"\na = \"E\"\nb = \"F\"\n";
@@ -410,6 +471,34 @@ fn the_series_resistor_cell_passes() {
     assert_eq!(report.dummies, 4);
     assert_eq!(report.resistors.len(), 30);
     assert!(report.resistors.iter().all(|r| r.found == Some(r.want)));
+    assert!(report.segments.iter().all(|s| s.licons == [2, 2]), "{}", report.text());
+    assert_eq!(report.full_heads, 208);
+}
+
+#[test]
+fn a_divider_head_one_licon_short_fails() {
+    // the first cut of the VDD head of RDH, whose nets stay as they were
+    let (array, mut lib) = generated();
+    let clean = judge_library("divider_clean", &lib, &array);
+    let top = clean.segments.iter().find(|s| s.nets[1].as_deref() == Some("VDD")).expect("a divider segment on VDD");
+    let head = Rect::new(top.body.x0, top.body.y1, top.body.x1, top.body.y1 + HEAD);
+    let licons: Vec<Rect> = lib.structs[0]
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == Layer::Licon.gds() => Some(rect_of(b)),
+            _ => None,
+        })
+        .filter(|r| r.overlaps(&head))
+        .collect();
+    assert_eq!(licons.len(), 2);
+    assert_eq!(drop_shapes(&mut lib, Layer::Licon, |r| *r == licons[0]), 1);
+
+    let report = judge_library("divider_short", &lib, &array);
+    let message = "segment at (31.590, 16.675) um has 1 licon on its top head at (31.590, 22.775) um, a full row across 1.410 um takes 2";
+    assert!(fails_with(&report, message), "{}", report.text());
+    assert_eq!(report.failures.len(), 1, "{}", report.text());
+    assert_eq!(report.full_heads, 207);
 }
 
 #[test]

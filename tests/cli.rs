@@ -59,7 +59,7 @@ fn unknown_key() {
 
 #[test]
 fn missing_key() {
-    refused("missing_key.toml", "pitch_um");
+    refused("missing_key.toml", "pitch_um: missing");
 }
 
 #[test]
@@ -285,4 +285,38 @@ fn the_vcmi_decap_passes_its_own_check() {
     let (code, text) = build_and_check("dac_vcmi_decap", "cells/dac_vcmi_decap.toml");
     assert_eq!(code, Some(0), "{text}");
     assert!(text.contains("group C: 8 units, centroid offset 0.0 nm"), "{text}");
+}
+
+#[test]
+fn a_device_with_its_drain_on_its_source_is_refused() {
+    refused("pair_drain_on_source.toml", "a.drain");
+}
+
+#[test]
+fn a_substrate_ring_on_a_signal_net_is_refused() {
+    refused("pair_ring_on_signal.toml", "ring[1].net");
+}
+
+#[test]
+fn a_resistor_substrate_off_the_ground_net_is_refused() {
+    refused("res_substrate_on_vcmi.toml", "substrate");
+}
+
+#[test]
+fn absurd_sizes_and_counts_are_refused_before_drawing() {
+    refused("sink_wide_finger.toml", "w_um: 1000000000 um is more than");
+    refused("sink_many_fingers.toml", "fingers: 1000000000");
+    refused("res_long_segment.toml", "l_um: 1000000000 um is more than");
+    refused("decap_wide_pitch.toml", "unit.pitch_um: 1000000000 um is more than");
+}
+
+#[test]
+fn a_missing_top_level_key_names_the_table() {
+    refused("sink_no_width.toml", "w_um: missing from the top-level table");
+    refused("missing_key.toml", "pitch_um: missing from [unit] at line 9");
+}
+
+#[test]
+fn a_port_named_twice_names_both_keys() {
+    refused("mirror_output_on_input.toml", "input and output are both 'IBIAS'");
 }

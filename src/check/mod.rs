@@ -10,7 +10,7 @@ pub mod trim_mirror;
 
 pub use abba_pair::{check_pair, check_pair_gds, DeviceResult, Gate, PairReport, Role};
 pub use mim_array::{check_gds, check_units, ArrayReport, ArraySpec, GroupResult, GroupSpec, UnitNets, CENTROID_LIMIT_NM};
-pub use res_array::{check_res, check_res_gds, ResReport, ResistorResult, SegmentResult};
+pub use res_array::{check_res, check_res_gds, full_licon_row, ResReport, ResistorResult, SegmentResult};
 pub use ring::RingResult;
 pub use trim_mirror::{check_mirror, check_mirror_gds, LegResult, MirrorReport, Part, RowResult};
 

@@ -1,7 +1,8 @@
 //! The resistor array's check: every res_xhigh_po segment found as poly
 //! under the resistor marker with a head on either side, its width on the
-//! kit's list, a dummy on the substrate net at both ends of every row, each
-//! resistor's segments and nets as described, and the substrate ring.
+//! kit's list, the full row of licons across each head, a dummy on the
+//! substrate net at both ends of every row, each resistor's segments and
+//! nets as described, and the substrate ring.
 
 use std::collections::HashMap;
 
@@ -12,7 +13,7 @@ use crate::check::trace::Nets;
 use crate::desc::{Connect, ResArray, Ring, RingKind};
 use crate::geom::{subtract, Rect};
 use crate::io::gds_read::{read_flat, Flat};
-use crate::tech::{Layer, XHIGH_WIDTHS};
+use crate::tech::{Layer, POLY_LICON_END_ENCLOSURE, XHIGH_LICON_SPACE, XHIGH_LICON_WIDTH, XHIGH_WIDTHS};
 
 /// One segment: its body, which way the current runs and the nets of its heads.
 #[derive(Clone, Debug, PartialEq)]
@@ -23,6 +24,8 @@ pub struct SegmentResult {
     pub width: i64,
     pub length: i64,
     pub nets: [Option<String>; 2],
+    /// Licon cuts on the two heads, bottom or left first.
+    pub licons: [usize; 2],
     /// Net identities of the two heads, named or not.
     roots: [usize; 2],
     pub dummy: bool,
@@ -60,6 +63,8 @@ pub struct ResReport {
     /// Largest difference from the described width and length, in nm, with its place.
     pub worst_width: (i64, String),
     pub worst_length: (i64, String),
+    /// Heads with the full row of licons that their width takes.
+    pub full_heads: usize,
     pub rings: Vec<RingResult>,
     pub failures: Vec<String>,
 }
@@ -89,6 +94,7 @@ impl ResReport {
         }
         out += &format!("worst width error {} um ({})\n", um3(self.worst_width.0), self.worst_width.1);
         out += &format!("worst length error {} um ({})\n", um3(self.worst_length.0), self.worst_length.1);
+        out += &format!("{} of {} heads with their full row of licons\n", self.full_heads, 2 * self.segments.len());
         for ring in &self.rings {
             out += &ring.line();
         }
@@ -105,6 +111,27 @@ fn consider(worst: &mut (i64, String), error: i64, place: &str) {
 
 fn widths_um() -> String {
     XHIGH_WIDTHS.iter().map(|w| format!("{:.2}", *w as f64 / 1000.0)).collect::<Vec<_>>().join(", ")
+}
+
+/// Licons across a head of `width`: as many cuts as fit inside licon.8a at
+/// the spacing of the kit's heads, which the head model was fitted to, and
+/// never fewer than one.
+pub fn full_licon_row(width: i64) -> usize {
+    let room = width - 2 * POLY_LICON_END_ENCLOSURE;
+    let cuts = (room + XHIGH_LICON_SPACE) / (XHIGH_LICON_WIDTH + XHIGH_LICON_SPACE);
+    cuts.max(1) as usize
+}
+
+/// Licon cuts over `head`. Touching shapes are taken as one cut, so that a
+/// cut drawn twice or in pieces counts once.
+fn licons_on(head: &Rect, licons: &[Rect]) -> usize {
+    let mut cuts: Vec<Rect> = Vec::new();
+    for licon in licons.iter().filter(|l| l.overlaps(head)) {
+        let (joined, apart): (Vec<_>, Vec<_>) = cuts.into_iter().partition(|c| c.touches(licon));
+        cuts = apart;
+        cuts.push(joined.into_iter().fold(*licon, |a, c| a.union(&c)));
+    }
+    cuts.len()
 }
 
 /// Touching marker rectangles of one placed cell, one group for each segment.
@@ -130,6 +157,7 @@ fn segments(flat: &Flat, nets: &mut Nets, d: &ResArray, failures: &mut Vec<Strin
     let on = |layer: Layer| -> Vec<Rect> { flat.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect() };
     let implants = [(Layer::Urpm, "urpm"), (Layer::Psdm, "psdm"), (Layer::Npc, "npc")].map(|(l, name)| (on(l), name));
     let wells = on(Layer::Nwell);
+    let licons = on(Layer::Licon);
     let heads = nets.pieces(Layer::Poly);
     let mut found = Vec::new();
     for (placement, marker) in markers(flat) {
@@ -169,9 +197,26 @@ fn segments(flat: &Flat, nets: &mut Nets, d: &ResArray, failures: &mut Vec<Strin
         let names = ids.map(|id| nets.name(id));
         let roots = ids.map(|id| nets.root(id));
         let dummy = names.iter().all(|n| n.as_deref() == Some(d.substrate.as_str()));
-        let segment = SegmentResult { body, upright, width, length, nets: names, roots, dummy };
+        let ends = [sides[low][0].1, sides[high][0].1];
+        let counts = ends.map(|head| licons_on(&head, &licons));
+        let segment = SegmentResult { body, upright, width, length, nets: names, licons: counts, roots, dummy };
 
-        let poly = [sides[low][0].1, sides[high][0].1].iter().fold(body, |a, r| a.union(r));
+        // the kit's head resistance holds only for the full row
+        let full = full_licon_row(width);
+        let labels = if upright { ["bottom", "top"] } else { ["left", "right"] };
+        for ((head, count), side) in ends.iter().zip(counts).zip(labels) {
+            if count != full {
+                let cuts = if count == 1 { "licon" } else { "licons" };
+                failures.push(format!(
+                    "{} has {count} {cuts} on its {side} head at {}, a full row across {} um takes {full}",
+                    segment.place(),
+                    at_um(head),
+                    um3(width)
+                ));
+            }
+        }
+
+        let poly = ends.iter().fold(body, |a, r| a.union(r));
         for (layer, name) in &implants {
             if !subtract(&poly, layer).is_empty() {
                 failures.push(format!("{} is not all under {name}", segment.place()));
@@ -305,6 +350,7 @@ pub fn check_res(flat: &Flat, d: &ResArray) -> Result<ResReport, String> {
         }
     }
     report.dummies = segments.iter().filter(|s| s.dummy).count();
+    report.full_heads = segments.iter().map(|s| s.licons.iter().filter(|n| **n == full_licon_row(s.width)).count()).sum();
 
     // resistors: chains of active segments between named nets
     let active: Vec<usize> = (0..segments.len()).filter(|k| !segments[*k].dummy).collect();

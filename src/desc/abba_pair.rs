@@ -3,7 +3,7 @@
 
 use serde::Deserialize;
 
-use crate::geom::um_to_nm;
+use crate::desc::bounds::{self, FINGERS_MAX, MOS_SIZE_MAX_UM};
 use crate::tech::{MosKind, MOS_WIDTH_MIN, POLY_WIDTH};
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -53,6 +53,8 @@ pub struct AbbaPair {
     /// The common source; absent where each device names its own.
     pub source: Option<String>,
     pub bulk: String,
+    /// The substrate ring's net and, for an nfet row, the bulk.
+    pub ground: String,
     /// Gate and outer diffusion of the two end dummies, which must be the bulk.
     pub dummy_gate: String,
     /// Gate contacts below the row only, or above it too.
@@ -73,7 +75,7 @@ impl AbbaPair {
 
     /// Finger width in nm.
     pub fn width(&self) -> Result<i64, String> {
-        let w = positive_nm("w_um", self.w_um)?;
+        let w = bounds::size_nm("w_um", self.w_um, MOS_SIZE_MAX_UM)?;
         if w < MOS_WIDTH_MIN {
             return Err(format!("w_um: {} um is under the least channel width of 0.42 um", self.w_um));
         }
@@ -82,7 +84,7 @@ impl AbbaPair {
 
     /// Gate length in nm.
     pub fn length(&self) -> Result<i64, String> {
-        let l = positive_nm("l_um", self.l_um)?;
+        let l = bounds::size_nm("l_um", self.l_um, MOS_SIZE_MAX_UM)?;
         if l < POLY_WIDTH {
             return Err(format!("l_um: {} um is under the least gate length of 0.15 um", self.l_um));
         }
@@ -130,6 +132,7 @@ impl AbbaPair {
         if self.fingers == 0 {
             return Err("fingers: a device needs at least one finger".into());
         }
+        bounds::count("fingers", self.fingers, FINGERS_MAX, "fingers a device")?;
         if self.b.is_some() && self.fingers % 2 != 0 {
             return Err(format!("fingers: {} per device cannot make A B B A, which takes an even count", self.fingers));
         }
@@ -139,6 +142,13 @@ impl AbbaPair {
             }
             (None, false) => return Err("source: missing, give a common source or one for each device".into()),
             _ => {}
+        }
+        for (key, device) in [("a", Some(&self.a)), ("b", self.b.as_ref())] {
+            if let Some(device) = device {
+                if device.drain == self.source_of(device) {
+                    return Err(format!("{key}.drain: '{}' is the device's source too, which shorts it", device.drain));
+                }
+            }
         }
         let mut names = vec![self.a.name.as_str()];
         if let Some(b) = &self.b {
@@ -169,7 +179,9 @@ impl AbbaPair {
         self.validate_rings(kind)
     }
 
-    /// A pfet row sits in an n-well ring on its bulk, and every core sits in a substrate ring last.
+    /// A pfet row sits in an n-well ring on its bulk, and every core sits in
+    /// a substrate ring last, on the ground net. An nfet row's one ring is
+    /// its bulk, so its bulk is on the ground net too.
     fn validate_rings(&self, kind: MosKind) -> Result<(), String> {
         let kinds: Vec<RingKind> = self.rings.iter().map(|r| r.kind).collect();
         let want = match kind {
@@ -182,10 +194,13 @@ impl AbbaPair {
         if self.rings[0].net != self.bulk {
             return Err(format!("ring: the innermost ring is the bulk, {} and not {}", self.bulk, self.rings[0].net));
         }
+        let last = self.rings.len() - 1;
+        if self.rings[last].net != self.ground {
+            return Err(format!(
+                "ring[{last}].net: the substrate ring is on {}, not on the ground net {}",
+                self.rings[last].net, self.ground
+            ));
+        }
         Ok(())
     }
-}
-
-fn positive_nm(key: &str, um: f64) -> Result<i64, String> {
-    um_to_nm(um).filter(|v| *v > 0).ok_or_else(|| format!("{key}: {um} is not a positive size on the 5 nm grid"))
 }

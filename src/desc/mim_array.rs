@@ -2,7 +2,7 @@
 
 use serde::Deserialize;
 
-use crate::geom::um_to_nm;
+use crate::desc::bounds::{self, MIM_PITCH_MAX_UM, MIM_PLATE_MAX_UM, MIM_SIDE_MAX};
 
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
 #[serde(rename_all = "lowercase")]
@@ -55,18 +55,22 @@ pub struct MimArray {
 impl MimArray {
     /// Plate side in nm.
     pub fn plate(&self) -> Result<i64, String> {
-        positive_nm("unit.plate_um", self.unit.plate_um)
+        bounds::size_nm("unit.plate_um", self.unit.plate_um, MIM_PLATE_MAX_UM)
     }
 
     /// Unit pitch in nm.
     pub fn pitch(&self) -> Result<i64, String> {
-        positive_nm("unit.pitch_um", self.unit.pitch_um)
+        bounds::size_nm("unit.pitch_um", self.unit.pitch_um, MIM_PITCH_MAX_UM)
     }
 
     /// Tokens, net names and mirror partners, which every reader of the array relies on.
     pub fn validate(&self) -> Result<(), String> {
         self.plate()?;
         self.pitch()?;
+        bounds::count("pattern", self.pattern.len(), MIM_SIDE_MAX, "rows")?;
+        for (r, row) in self.pattern.iter().enumerate() {
+            bounds::count(&format!("pattern[{r}]"), row.split_whitespace().count(), MIM_SIDE_MAX, "places")?;
+        }
         if self.groups.is_empty() {
             return Err("group: no groups".into());
         }
@@ -111,8 +115,4 @@ impl MimArray {
         }
         Ok(())
     }
-}
-
-fn positive_nm(key: &str, um: f64) -> Result<i64, String> {
-    um_to_nm(um).filter(|v| *v > 0).ok_or_else(|| format!("{key}: {um} is not a positive size on the 5 nm grid"))
 }

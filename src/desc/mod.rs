@@ -1,6 +1,7 @@
 //! Cell descriptions in TOML, one file for each primitive.
 
 pub mod abba_pair;
+pub mod bounds;
 pub mod composite;
 pub mod mim_array;
 pub mod name;
@@ -39,14 +40,14 @@ impl Description {
 const BUILT: &[&str] = &["mim_array", "abba_pair", "trim_mirror", "res_array"];
 
 pub fn parse(text: &str, source: &str) -> Result<Description, String> {
-    let table: toml::Table = text.parse().map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+    let table: toml::Table = text.parse().map_err(|e| format!("{source}: {}", toml_error(text, &e)))?;
     if table.contains_key("primitive") && table.contains_key("instance") {
         return Err(format!("{source}: instance: a primitive takes no [[instance]] tables, and a composite names no primitive"));
     }
     let primitive = match table.get("primitive") {
         None if table.contains_key("instance") => {
             let composite: Composite =
-                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+                toml::from_str(text).map_err(|e| format!("{source}: {}", toml_error(text, &e)))?;
             composite.validate().map_err(|e| format!("{source}: {e}"))?;
             return checked_name(Description::Composite(composite), source);
         }
@@ -62,25 +63,25 @@ pub fn parse(text: &str, source: &str) -> Result<Description, String> {
     let description = match primitive.as_str() {
         "mim_array" => {
             let array: MimArray =
-                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+                toml::from_str(text).map_err(|e| format!("{source}: {}", toml_error(text, &e)))?;
             array.validate().map_err(|e| format!("{source}: {e}"))?;
             Description::MimArray(array)
         }
         "abba_pair" => {
             let pair: AbbaPair =
-                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+                toml::from_str(text).map_err(|e| format!("{source}: {}", toml_error(text, &e)))?;
             pair.validate().map_err(|e| format!("{source}: {e}"))?;
             Description::AbbaPair(pair)
         }
         "trim_mirror" => {
             let mirror: TrimMirror =
-                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+                toml::from_str(text).map_err(|e| format!("{source}: {}", toml_error(text, &e)))?;
             mirror.validate().map_err(|e| format!("{source}: {e}"))?;
             Description::TrimMirror(mirror)
         }
         "res_array" => {
             let array: ResArray =
-                toml::from_str(text).map_err(|e: toml::de::Error| format!("{source}: {}", one_line(&e)))?;
+                toml::from_str(text).map_err(|e| format!("{source}: {}", toml_error(text, &e)))?;
             array.validate().map_err(|e| format!("{source}: {e}"))?;
             Description::ResArray(array)
         }
@@ -105,6 +106,26 @@ pub fn load(path: &std::path::Path) -> Result<Description, String> {
     parse(&text, &source)
 }
 
-fn one_line(e: &dyn std::fmt::Display) -> String {
-    e.to_string().split_whitespace().collect::<Vec<_>>().join(" ")
+/// A TOML or schema error as "line N: message", and a missing key with the table that lacks it.
+fn toml_error(text: &str, e: &toml::de::Error) -> String {
+    let message = e.message().split_whitespace().collect::<Vec<_>>().join(" ");
+    let Some(span) = e.span().filter(|s| s.start <= text.len()) else {
+        return message;
+    };
+    let line = text[..span.start].matches('\n').count() + 1;
+    let missing = message.strip_prefix("missing field `").and_then(|m| m.strip_suffix('`'));
+    // toml spans a missing key with the table that lacks it, from its header
+    // or, for the top level, from the start of the file
+    let Some(key) = missing else {
+        let column = span.start - text[..span.start].rfind('\n').map_or(0, |i| i + 1) + 1;
+        return format!("line {line}, column {column}: {message}");
+    };
+    let header = text[span.start..].lines().next().unwrap_or("").trim();
+    if header.starts_with('[') {
+        format!("{key}: missing from {header} at line {line}")
+    } else if span.start == 0 {
+        format!("{key}: missing from the top-level table")
+    } else {
+        format!("{key}: missing from the inline table at line {line}")
+    }
 }

@@ -3,6 +3,7 @@
 
 use serde::Deserialize;
 
+use crate::desc::bounds::{self, RES_LENGTH_MAX_UM, RES_ROWS_MAX, SEGMENTS_MAX};
 use crate::geom::um_to_nm;
 use crate::tech::{XHIGH_LENGTH_MIN, XHIGH_WIDTHS};
 
@@ -115,6 +116,8 @@ pub struct ResArray {
     /// The substrate ring, the third terminal of every segment and both
     /// heads of every dummy.
     pub substrate: String,
+    /// The net that the substrate must be on.
+    pub ground: String,
     /// Bottom row first. Each token names a resistor or a family, which
     /// takes its whole length, or NAME:N for the next N segments of a resistor.
     pub rows: Vec<String>,
@@ -135,7 +138,7 @@ impl ResArray {
 
     /// Body length in nm, between the contacts of the two heads.
     pub fn length(&self) -> Result<i64, String> {
-        let l = um_to_nm(self.l_um).filter(|v| *v > 0).ok_or_else(|| format!("l_um: {} is not a positive size on the 5 nm grid", self.l_um))?;
+        let l = bounds::size_nm("l_um", self.l_um, RES_LENGTH_MAX_UM)?;
         if l < XHIGH_LENGTH_MIN {
             return Err(format!("l_um: {} um is under the least body length of 0.51 um", self.l_um));
         }
@@ -268,6 +271,14 @@ impl ResArray {
         if !super::name::plain_name(&self.substrate) {
             return Err(format!("substrate: '{}' is not a plain net name", self.substrate));
         }
+        if self.substrate != self.ground {
+            return Err(format!(
+                "substrate: '{}' is not the ground net {}, and the ring and every segment's body would tie it to the p-substrate",
+                self.substrate, self.ground
+            ));
+        }
+        bounds::count("rows", self.rows.len(), RES_ROWS_MAX, "rows")?;
+        let mut total = 0usize;
         for (i, e) in self.entries.iter().enumerate() {
             let key = format!("resistor[{i}]");
             let family_ends_in_digit = e.count.is_some() && e.name.ends_with(|c: char| c.is_ascii_digit());
@@ -280,6 +291,10 @@ impl ResArray {
             if e.count == Some(0) {
                 return Err(format!("{key}.count: a family needs at least one member"));
             }
+            bounds::count(&format!("{key}.segments"), e.segments, SEGMENTS_MAX, "segments")?;
+            bounds::count(&format!("{key}.count"), e.count.unwrap_or(1), SEGMENTS_MAX, "members")?;
+            total += e.segments * e.count.unwrap_or(1);
+            bounds::count(&format!("{key}.segments"), total, SEGMENTS_MAX, "segments in the array up to this resistor")?;
             for (net, which) in [(&e.a, "a"), (&e.b, "b")] {
                 if !super::name::plain_name(net) {
                     return Err(format!("{key}.{which}: '{net}' is not a plain net name"));

@@ -4,7 +4,7 @@
 use serde::Deserialize;
 
 use crate::desc::abba_pair::{Ring, RingKind};
-use crate::geom::um_to_nm;
+use crate::desc::bounds::{self, MIRROR_PLACES_MAX, MOS_SIZE_MAX_UM};
 use crate::tech::{MOS_WIDTH_MIN, POLY_WIDTH};
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -17,12 +17,8 @@ pub struct Size {
 impl Size {
     /// Finger width and gate length in nm.
     pub fn nm(&self, key: &str) -> Result<(i64, i64), String> {
-        let w = um_to_nm(self.w_um)
-            .filter(|v| *v > 0)
-            .ok_or_else(|| format!("{key}.w_um: {} is not a positive size on the 5 nm grid", self.w_um))?;
-        let l = um_to_nm(self.l_um)
-            .filter(|v| *v > 0)
-            .ok_or_else(|| format!("{key}.l_um: {} is not a positive size on the 5 nm grid", self.l_um))?;
+        let w = bounds::size_nm(&format!("{key}.w_um"), self.w_um, MOS_SIZE_MAX_UM)?;
+        let l = bounds::size_nm(&format!("{key}.l_um"), self.l_um, MOS_SIZE_MAX_UM)?;
         if w < MOS_WIDTH_MIN {
             return Err(format!("{key}.w_um: {} um is under the least channel width of 0.42 um", self.w_um));
         }
@@ -141,9 +137,14 @@ impl TrimMirror {
     }
 
     pub fn ports(&self) -> Vec<String> {
-        let mut ports = vec![self.input.clone(), self.output.clone()];
-        ports.extend(self.trim.iter().cloned());
-        ports.push(self.ground.clone());
+        self.keyed_ports().into_iter().map(|(_, net)| net).collect()
+    }
+
+    /// Each port with the key that names it.
+    fn keyed_ports(&self) -> Vec<(String, String)> {
+        let mut ports = vec![("input".to_string(), self.input.clone()), ("output".to_string(), self.output.clone())];
+        ports.extend(self.trim.iter().enumerate().map(|(bit, net)| (format!("trim[{bit}]"), net.clone())));
+        ports.push(("ground".to_string(), self.ground.clone()));
         ports
     }
 
@@ -155,6 +156,7 @@ impl TrimMirror {
             return Err(format!("trim: {} nets given, the mirror has {TRIM_BITS} trim bits", self.trim.len()));
         }
         let rows = self.rows()?;
+        bounds::count("units", rows.iter().map(|r| r.len()).sum(), MIRROR_PLACES_MAX, "places")?;
         for (k, row) in rows.iter().enumerate() {
             if row.len() != rows[0].len() {
                 return Err(format!("units: row {k} has {} places and row 0 has {}, so the rows would not line up", row.len(), rows[0].len()));
@@ -166,15 +168,16 @@ impl TrimMirror {
                 return Err(format!("units: no {} unit in the row", leg.token()));
             }
         }
-        let ports = self.ports();
-        for (i, net) in ports.iter().enumerate() {
+        let keyed = self.keyed_ports();
+        for (i, (key, net)) in keyed.iter().enumerate() {
             if !super::name::plain_name(net) {
-                return Err(format!("'{net}' is not a plain net name"));
+                return Err(format!("{key}: '{net}' is not a plain net name"));
             }
-            if ports[..i].contains(net) {
-                return Err(format!("'{net}' names two ports"));
+            if let Some((first, _)) = keyed[..i].iter().find(|(_, n)| n == net) {
+                return Err(format!("{first} and {key} are both '{net}', and each port takes a net of its own"));
             }
         }
+        let ports = self.ports();
         for leg in self.legs() {
             for inner in [self.tail_net(leg), self.drain_net(leg)] {
                 if ports.contains(&inner) && inner != self.input && inner != self.output {
@@ -238,7 +241,10 @@ mod tests {
         assert!(mirror("R F 3").validate().unwrap_err().contains("'3'"));
         let mut m = mirror("R F");
         m.output = "TRIM1".into();
-        assert!(m.validate().unwrap_err().contains("names two ports"));
+        assert_eq!(m.validate().unwrap_err(), "output and trim[1] are both 'TRIM1', and each port takes a net of its own");
+        let mut m = mirror("R F");
+        m.output = "IBIAS".into();
+        assert!(m.validate().unwrap_err().starts_with("input and output are both 'IBIAS'"));
         let mut m = mirror("R F");
         m.trim[0] = "D8".into();
         assert!(m.validate().unwrap_err().contains("inner node"));

@@ -2,7 +2,7 @@
 //! drains on met2 rails above it, its gates on met2 rails below it, inside
 //! its guard rings. Every rail ends in a pin at the left edge.
 
-use crate::desc::{AbbaPair, GateContacts, RingKind};
+use crate::desc::{AbbaPair, GateContacts};
 use crate::draw::mos::{Finger, GateEnds, Role, Slot};
 use crate::geom::Rect;
 use crate::layout::Library;
@@ -102,8 +102,7 @@ pub fn build(d: &AbbaPair) -> Result<Built, String> {
     top.add(Layer::PrBoundary, outline);
 
     let circuit = circuit(d, &slots, width, length);
-    let ground = d.rings.iter().filter(|r| r.kind == RingKind::Substrate).map(|r| r.net.clone()).collect();
-    Ok(Built { library: Library { cells: vec![top] }, circuit, outline, ground })
+    Ok(Built { library: Library { cells: vec![top] }, circuit, outline, ground: vec![d.ground.clone()] })
 }
 
 /// One device for each finger, the dummies included, since every one of them shares diffusion with a device.

@@ -331,7 +331,7 @@ mod tests {
 
     fn array(rows: &str, extra: &str) -> ResArray {
         let text = format!(
-            "cell = \"r\"\nprimitive = \"res_array\"\nw_um = 1.41\nl_um = 5.0\nsubstrate = \"VSS\"\nrows = [{rows}]\n\
+            "cell = \"r\"\nprimitive = \"res_array\"\nw_um = 1.41\nl_um = 5.0\nsubstrate = \"VSS\"\nground = \"VSS\"\nrows = [{rows}]\n\
              [[resistor]]\nname = \"RA\"\na = \"A\"\nb = \"B\"\nsegments = 3\n{extra}"
         );
         let Description::ResArray(d) = parse(&text, "test").unwrap() else { panic!("a resistor array") };

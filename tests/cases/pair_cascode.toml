@@ -5,6 +5,7 @@ w_um = 4.0
 l_um = 0.5
 fingers = 4
 bulk = "VSS"
+ground = "VSS"
 dummy_gate = "VSS"
 gate_contacts = "both"
 

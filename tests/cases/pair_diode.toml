@@ -6,6 +6,7 @@ l_um = 1.0
 fingers = 4
 source = "VSS"
 bulk = "VSS"
+ground = "VSS"
 dummy_gate = "VSS"
 
 [a]

@@ -6,6 +6,7 @@ l_um = 4.0
 fingers = 8
 source = "VSS"
 bulk = "VSS"
+ground = "VSS"
 dummy_gate = "VSS"
 
 [a]

@@ -10,6 +10,7 @@ l_um = 0.5
 fingers = 2
 source = "VDD"
 bulk = "VSS"
+ground = "VSS"
 dummy_gate = "VSS"
 
 [a]

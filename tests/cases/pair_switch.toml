@@ -6,6 +6,7 @@ l_um = 0.15
 fingers = 3
 source = "VDD"
 bulk = "VDD"
+ground = "VSS"
 dummy_gate = "VDD"
 gate_contacts = "both"
 

@@ -1,6 +1,7 @@
 cell = "res_bad"
 primitive = "res_array"
 substrate = "VSS"
+ground = "VSS"
 w_um = 1.41
 l_um = 10.12
 rows = ["RA:1", "RA:2"]

@@ -3,6 +3,7 @@ primitive = "res_array"
 w_um = 0.35
 l_um = 0.51
 substrate = "VSS"
+ground = "VSS"
 rows = ["RA RB:2", "RB:1 RC"]
 
 [[resistor]]

@@ -3,6 +3,7 @@ primitive = "res_array"
 w_um = 2.85
 l_um = 10.12
 substrate = "VSS"
+ground = "VSS"
 
 rows = [
   "RSP RDH:36",

@@ -5,6 +5,7 @@ w_um = 0.42
 l_um = 0.15
 fingers = 1
 bulk = "VSS"
+ground = "VSS"
 dummy_gate = "VSS"
 gate_contacts = "both"
 

@@ -1,0 +1,62 @@
+//! The largest sizes and counts that a description may give. Every one is
+//! checked before anything is drawn, so that an absurd description is
+//! refused with its key instead of exhausting memory. At these bounds the
+//! largest cell stays under 50 mm on a side, against the 2.1 m that a GDS
+//! record of 1 nm units holds.
+
+use crate::geom::um_to_nm;
+
+/// Finger width and gate length of a MOS device.
+pub const MOS_SIZE_MAX_UM: f64 = 100.0;
+/// Fingers of one device of a pair.
+pub const FINGERS_MAX: usize = 200;
+/// Places of the trim mirror's rows, dummies included.
+pub const MIRROR_PLACES_MAX: usize = 400;
+/// Body length of a res_xhigh_po segment.
+pub const RES_LENGTH_MAX_UM: f64 = 500.0;
+/// Segments of a resistor array, dummies not counted.
+pub const SEGMENTS_MAX: usize = 2000;
+/// Rows of a resistor array.
+pub const RES_ROWS_MAX: usize = 50;
+/// Plate side of a MiM unit.
+pub const MIM_PLATE_MAX_UM: f64 = 100.0;
+/// Pitch of the MiM units.
+pub const MIM_PITCH_MAX_UM: f64 = 200.0;
+/// Rows, and places in a row, of a MiM pattern, the dummy ring not counted.
+pub const MIM_SIDE_MAX: usize = 32;
+
+/// A size in nm, positive, on the 5 nm grid and at most `max_um`.
+pub fn size_nm(key: &str, um: f64, max_um: f64) -> Result<i64, String> {
+    if um.is_finite() && um > max_um {
+        return Err(format!("{key}: {um} um is more than the {max_um} um that a description may give"));
+    }
+    um_to_nm(um).filter(|v| *v > 0).ok_or_else(|| format!("{key}: {um} is not a positive size on the 5 nm grid"))
+}
+
+/// A count of at most `max`.
+pub fn count(key: &str, value: usize, max: usize, what: &str) -> Result<(), String> {
+    if value > max {
+        return Err(format!("{key}: {value} {what}, more than the {max} that a description may give"));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_size_just_past_its_bound_is_refused_and_one_at_it_is_not() {
+        assert_eq!(size_nm("w_um", 100.0, MOS_SIZE_MAX_UM), Ok(100_000));
+        assert!(size_nm("w_um", 100.005, MOS_SIZE_MAX_UM).unwrap_err().starts_with("w_um: 100.005 um is more than"));
+        assert!(size_nm("w_um", 1e9, MOS_SIZE_MAX_UM).is_err());
+        assert!(size_nm("w_um", f64::NAN, MOS_SIZE_MAX_UM).unwrap_err().contains("not a positive size"));
+        assert!(size_nm("w_um", -1.0, MOS_SIZE_MAX_UM).unwrap_err().contains("not a positive size"));
+    }
+
+    #[test]
+    fn a_count_just_past_its_bound_is_refused() {
+        assert_eq!(count("fingers", FINGERS_MAX, FINGERS_MAX, "fingers"), Ok(()));
+        assert!(count("fingers", FINGERS_MAX + 1, FINGERS_MAX, "fingers").unwrap_err().starts_with("fingers: 201 fingers"));
+    }
+}

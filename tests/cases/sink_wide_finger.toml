@@ -1,0 +1,26 @@
+# The sink pair with a finger 1 km wide.
+
+cell = "sink_wide_finger"
+primitive = "abba_pair"
+device = "nfet_01v8"
+w_um = 1e9
+l_um = 4.0
+fingers = 14
+source = "VSS"
+bulk = "VSS"
+ground = "VSS"
+dummy_gate = "VSS"
+
+[a]
+name = "M4"
+gate = "VBS"
+drain = "FOLDN"
+
+[b]
+name = "M3"
+gate = "VBS"
+drain = "FOLDP"
+
+[[ring]]
+kind = "substrate"
+net = "VSS"

@@ -2,7 +2,24 @@
 
 ## Cells
 
-A cell is one description in `cells/NAME.toml` that names its primitive. `tumbl build` reads it, builds the cell library, the circuit and the abstract in memory, and writes the three views only when all of them are made. A description with a missing or unknown key, an unknown primitive, a size off the 5 nm grid or under a rule, or a pattern that the router cannot draw stops with the file and the key in the message, and writes nothing.
+A cell is one description in `cells/NAME.toml` that names its primitive. `tumbl build` reads it, builds the cell library, the circuit and the abstract in memory, and writes the three views only when all of them are made. A description with a missing or unknown key, an unknown primitive, a size off the 5 nm grid or under a rule, or a pattern that the router cannot draw stops with the file and the key in the message, and writes nothing. A missing key is reported with the table that lacks it.
+
+Every primitive names its `ground` net (the MiM array, which has no tap, takes its dummy net). Every p+ substrate tap and every bulk that reaches the p-substrate must be on it: the substrate ring of a pair and its bulk when it is an nfet row, the resistor array's `substrate`, and the trim mirror's ring and sources. An n-well ring may sit on any net. A device whose drain is its source is refused.
+
+Sizes and counts are bounded in `desc::bounds` before anything is drawn, and a description past a bound is refused with its key:
+
+| quantity | bound |
+|---|---|
+| finger width and gate length | 100 um |
+| fingers of one device of a pair | 200 |
+| places of the trim mirror's rows | 400 |
+| res_xhigh_po body length | 500 um |
+| segments of a resistor array, and rows | 2000, and 50 |
+| MiM plate and pitch | 100 um and 200 um |
+| rows of a MiM pattern, and places in a row | 32 |
+| instances of a composite | 10,000 |
+
+At these bounds the largest cell stays under 50 mm on a side, well inside the range of a GDS coordinate.
 
 A composite description has no `primitive` key. It lists `[[instance]]` tables, each naming a cell described in `cells/` and a `nets` table from that cell's ports to the composite's nets, and `ports` in their order. Without a tile plan it is the cell's schematic: `tumbl build` writes its netlist alone, one X instance line for each instance (never a multiplier), and says that the layout views come with its tile plan. It refuses an instance port left unconnected, a port that the cell lacks, a composite port that reaches no instance, an inner net on one terminal alone, and a cell that contains itself.
 
