@@ -101,6 +101,7 @@ end
 
 * KLU makes no noise plot, so the analysis runs on the sparse solver
 option sparse
+set plot_before_noise = $curplot
 noise v(OUTP, OUTN) vdrive dec 20 20 20k 1
 .include $ROOT/benches/noise_plot_guard.inc
 let input_uv = 1e6 * inoise_total

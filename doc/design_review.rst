@@ -321,16 +321,20 @@ below.
        figure.
      - serious
      - Every noise testbench switches to ``option sparse`` in its control
-       script before the analysis and includes ``benches/noise_plot_guard.inc``
-       right after it, which prints a line beginning ``Error:`` (voiding the
-       run) when the current plot is not the noise summary.
+       script and marks the current plot in ``plot_before_noise`` before the
+       analysis, and includes ``benches/noise_plot_guard.inc`` right after
+       it, which prints a line beginning ``Error:`` (voiding the run) when
+       the current plot has not changed or the mark is missing.
      - Built with KLU in the configuration's ``[spice] options``.
        ``tests/python/test_noise_guard.py`` runs an RC deck under KLU without
        the switch (the guard fires and no figure is printed), with it (the
        figure of the sparse solver to five decimals, and kT/C in the band
-       within 1 %), and checks that ``ota_noise`` switches and guards.
-       ``ota_noise`` gives the same 9.59 to 11.65 uVrms under KLU as without
-       it (README, section Sign-off). ``dac_noise`` is not built yet.
+       within 1 %), two analyses in one run and a missing mark, and checks
+       that ``ota_noise`` switches and guards. ``ota_noise`` gives the same
+       9.59 to 11.65 uVrms under KLU as without it (README, section
+       Sign-off). With its ``option sparse`` line removed, ``signoff sim
+       signoff/dac.toml ota_noise --corner tt --schematic`` gave no value in
+       any of its 3 runs. ``dac_noise`` is not built yet.
    * - L7
      - At 2.3 s a clock cycle the transient testbenches would take about 90
        of the 100 CPU minutes before the replica searches and the stage's
@@ -838,10 +842,13 @@ with its test.
      - serious
      - Every primitive names its ``ground`` net. The substrate ring, and the
        bulk of an nfet row, must be on it, and the LEF's ground pin is that
-       net. An n-well ring may sit on any net.
+       net. The ground may be no device's drain or gate, nor a pfet's source
+       or n-well, and a composite's every instance must take its ground from
+       the composite's ``ground`` port (review row Q1).
      - ``a_substrate_ring_on_a_signal_net_is_refused``
-       (``pair_ring_on_signal.toml``) and
-       ``every_tap_and_substrate_bulk_is_on_the_ground_net``.
+       (``pair_ring_on_signal.toml``),
+       ``every_tap_and_substrate_bulk_is_on_the_ground_net`` and
+       ``an_instance_ground_on_a_signal_net_is_refused``.
    * - P3
      - ``substrate = "VCMI"`` in ``dac_series_res`` shorted the divider's
        tap to the substrate.
@@ -856,14 +863,17 @@ with its test.
        refused without its key.
      - serious
      - Every size and count is bounded in ``desc::bounds`` before anything is
-       drawn, and refused past its bound with the file and the key. At the
-       bounds a build took at most 2.3 s and 195 MB (a pair of 200 fingers
-       of 14 by 100 um, a mirror of 399 places, a 32 by 32 MiM pattern of
-       100 um plates at 200 um, 2000 resistor segments of 500 um).
+       drawn, and refused past its bound with the file and the key. The MiM
+       array's capm with its ring is held to 0.1 mm2 as well, because the
+       geometry check's memory follows the top-plate cuts (review row Q3).
+       At the bounds a build took at most 2.3 s and 195 MB and a check at
+       most 1.0 s and 166 MB (a pair of 200 fingers of 14 by 100 um, a
+       mirror of 399 places, 2000 resistor segments of 500 um, and 100 MiM
+       units of 31 um with their ring).
      - ``absurd_sizes_and_counts_are_refused_before_drawing`` (the four
        cases, each exiting 2 with no view written), and the tests of
-       ``tests/bounds.rs``, which put every bound at its value and just past
-       it.
+       ``tests/bounds.rs``, which parse a valid description at every bound
+       and refuse one just past it.
    * - P5
      - A missing key was reported at line 1, column 1 with the file's
        opening comment, and the trim mirror's ``output = "IBIAS"`` gave
@@ -880,16 +890,17 @@ with its test.
        that segment by about 1.5 %.
      - serious
      - The resistor check counts each head's licon cuts against the full row
-       that the segment's width takes under the kit's rules (2 for the
-       1.41 um segment; 1, 1, 2, 4 and 8 across the kit's widths of 0.35 to
-       5.73 um) and fails a head with fewer or more.
+       of the segment's width in the table ``XHIGH_HEAD_CONTACTS`` of
+       ``tech`` (1, 1, 2, 4 and 8 across the kit's widths of 0.35 to
+       5.73 um), fails a head with fewer or more, and fails a cut other than
+       the kit's 0.19 by 2.0 um head contact.
      - ``a_divider_head_one_licon_short_fails``,
        ``a_head_is_held_to_its_full_row_of_licons``,
        ``a_wider_array_is_held_to_its_own_row`` and
        ``the_full_row_of_licons_grows_with_the_kit_width`` in
-       ``tests/check_res.rs``. The check's count uses the same rules as the
-       generator, so a wrong rule constant would mislead both. The table of
-       counts in the last test is the separate guard.
+       ``tests/check_res.rs``, with a cut shortened to 0.4 um in the second.
+       The generator computes its count from the rules, and its test
+       ``heads_take_the_kit_contact_counts`` holds it to the same table.
    * - P7
      - The sign-off spent most of its CPU time in the trim mirror's R+C
        netlist on ngspice's default solver.
@@ -897,6 +908,97 @@ with its test.
      - Every simulation runs on KLU through ``[spice] options``, and the
        noise analysis switches to the sparse solver (L6).
      - The two sign-off runs in the README, section Sign-off.
+
+Review of the repairs
+---------------------
+
+The repairs above (commit 71be7e2) went through one fresh review that had
+only the issue text, the plan's Layout compiler and Budgets sections, the
+plan's review rows L6 and L7 and the change. The review built the views,
+ran the cargo and Python tests, the seven descriptions and about 30 further
+mutations of the committed ones, builds and checks at every bound, and two
+ngspice decks, and compared the README's figures with the run files. It ran
+no DRC, LVS or sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The ground rule compared two keys of one description, so a consistent
+       edit built a wrong cell: ``ground`` and the substrate ring of
+       ``ota_input_pair`` on FOLDP, every VSS key of ``ota_sink_pair`` on
+       FOLDN, and ``VSS = "FOLDP"`` on the input instance of ``ota``.
+     - serious
+     - The ground may be no device's drain or gate, nor a pfet's source or
+       n-well. A composite names its ``ground`` port, and every instance's
+       ground port must go to it.
+     - ``every_tap_and_substrate_bulk_is_on_the_ground_net``,
+       ``an_instance_ground_on_a_signal_net_is_refused`` and
+       ``a_ground_that_is_no_port_is_refused``. A resistor array whose
+       ``ground`` and ``substrate`` both name VCMI still builds alone, since
+       it states VCMI as its ground. Any composite that holds it refuses it
+       unless VCMI is that composite's ground.
+   * - Q2
+     - The resistor array's ``ground`` must equal its ``substrate``, so VSS is
+       written twice.
+     - minor
+     - No change. The second key is what refuses the single slip that the
+       issue names (``substrate = "VCMI"``), and it is the net that a
+       composite checks (Q1).
+     - ``a_resistor_substrate_off_the_ground_net_is_refused``.
+   * - Q3
+     - The cases "at the bound" passed on any error other than a bound
+       error, and two of them were refused for other reasons. ``tumbl check``
+       of a 32 by 32 MiM array of 100 um plates took 48 s and 4.2 GB.
+     - minor
+     - The cases at a bound must parse. The MiM array's capm with its ring
+       is bounded at 0.1 mm2.
+     - ``tests/bounds.rs``, and row P4.
+   * - Q4
+     - The noise guard compared the current plot with ``noise2``, which a
+       second noise analysis in one run names ``noise4``.
+     - minor
+     - The guard compares the plot with the one marked before the analysis.
+     - ``test_a_second_noise_analysis_passes_the_guard``.
+   * - Q5
+     - The licon count used the generator's formula, and a cut shortened to
+       0.4 um passed.
+     - note
+     - The check takes the count from a table in ``tech`` and checks each
+       cut's size.
+     - Row P6.
+   * - Q6
+     - Two tests claimed more than they showed. One case of the ground test
+       was refused by the older innermost-ring rule, and the KLU test's name
+       said that the run was voided where it shows the Error line.
+     - note
+     - The ground test now puts the ground on a drain with every other key
+       consistent, and the KLU test is named for the Error line. The
+       sign-off's voiding is shown by the run in row L6.
+     - ``every_tap_and_substrate_bulk_is_on_the_ground_net``,
+       ``test_klu_without_the_switch_prints_an_error_line``.
+   * - Q7
+     - ``w_um = 1e300`` printed 300 digits, ``inf`` was called not positive
+       rather than too large, and the count messages read badly.
+     - note
+     - Sizes from 1e6 are printed in exponent form, an infinite size is
+       past its bound, and a count reads "N is more than the M fingers a
+       device that a description may give".
+     - The unit tests of ``desc::bounds``.
+   * - Q8
+     - The README's two runs were of a35e408 with the change's solver option
+       and noise switch, not of the commit itself, and the make targets'
+       check decks still run on the default solver.
+     - note
+     - The README says so and gives the CPU minutes of ``.ci/run`` on the
+       commit.
+     - README, section Sign-off.
 
 Checked without a failing case
 ------------------------------

@@ -492,6 +492,9 @@ pub const XHIGH_LICON_LENGTH: i64 = 2000;
 /// Between the contacts of one head. licon.2b asks 0.35 um; the kit's heads
 /// take 0.52 um, which gives the contact count that the head model was fitted to.
 pub const XHIGH_LICON_SPACE: i64 = 520;
+/// Contacts across a head of each of XHIGH_WIDTHS, as many as fit inside
+/// licon.8a at that spacing: the full row that the head model assumes.
+pub const XHIGH_HEAD_CONTACTS: [usize; 5] = [1, 1, 2, 4, 8];
 /// poly.2 between precision resistors, as Magic has it.
 pub const XHIGH_SPACE: i64 = 210;
 /// poly.9, resistor poly to diffusion or tap.

@@ -466,7 +466,28 @@ fn input_pair_without_its_well_fails() {
 
 #[test]
 fn rings_on_one_net_are_judged_apart() {
-    let (pair, mut lib) = generated("tests/cases/pair_shared_ring_net.toml");
+    // tumbl build refuses a pfet's well on the ground net, so the well is
+    // drawn on VW and its labels renamed to VSS
+    let description = "tests/cases/pair_shared_ring_net.toml";
+    let text = std::fs::read_to_string(description).unwrap();
+    assert!(parse(&text, description).unwrap_err().contains("ground: 'VSS' is the n-well"));
+    let pair: AbbaPair = toml::from_str(&text).unwrap();
+    let drawable = text
+        .replace("bulk = \"VSS\"", "bulk = \"VW\"")
+        .replace("dummy_gate = \"VSS\"", "dummy_gate = \"VW\"")
+        .replace("kind = \"nwell\"\nnet = \"VSS\"", "kind = \"nwell\"\nnet = \"VW\"");
+    let Description::AbbaPair(well_apart) = parse(&drawable, description).unwrap() else { panic!("an ABBA pair") };
+    let built = tumbl::prim::build(&Description::AbbaPair(well_apart)).unwrap();
+    let mut lib = GdsLibrary::from_bytes(tumbl::io::gds::to_bytes(&built.library).unwrap()).unwrap();
+    for structure in lib.structs.iter_mut() {
+        for element in structure.elems.iter_mut() {
+            if let GdsElement::GdsTextElem(label) = element {
+                if label.string == "VW" {
+                    label.string = "VSS".into();
+                }
+            }
+        }
+    }
     let report = judge_library("shared", &lib, &pair);
     assert!(report.passed(), "{}", report.text());
     assert!(report.rings.iter().all(|r| r.closed && r.pieces == 4), "{}", report.text());

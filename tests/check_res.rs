@@ -235,10 +235,9 @@ fn a_kit_width_other_than_the_described_one_fails() {
 
 #[test]
 fn the_full_row_of_licons_grows_with_the_kit_width() {
-    let rows: Vec<(i64, usize)> = XHIGH_WIDTHS.iter().map(|w| (*w, full_licon_row(*w))).collect();
+    let rows: Vec<(i64, usize)> = XHIGH_WIDTHS.iter().map(|w| (*w, full_licon_row(*w).unwrap())).collect();
     assert_eq!(rows, FULL_ROWS);
-    // two cuts, one space and licon.8a either side make 1.06 um
-    assert_eq!((full_licon_row(1059), full_licon_row(1060)), (1, 2));
+    assert_eq!(full_licon_row(1060), None);
 }
 
 #[test]
@@ -499,6 +498,18 @@ fn a_divider_head_one_licon_short_fails() {
     assert!(fails_with(&report, message), "{}", report.text());
     assert_eq!(report.failures.len(), 1, "{}", report.text());
     assert_eq!(report.full_heads, 207);
+
+    // the same cut shortened to 0.4 um keeps the count and fails on its size
+    let (_, mut lib) = generated();
+    assert_eq!(drop_shapes(&mut lib, Layer::Licon, |r| *r == licons[0]), 1);
+    let short = Rect::new(licons[0].x0, licons[0].y0, licons[0].x1, licons[0].y0 + 400);
+    let (layer, datatype) = Layer::Licon.gds();
+    let corners = [(short.x0, short.y0), (short.x1, short.y0), (short.x1, short.y1), (short.x0, short.y1), (short.x0, short.y0)];
+    let xy = corners.iter().map(|(x, y)| gds21::GdsPoint::new(*x as i32, *y as i32)).collect();
+    lib.structs[0].elems.push(GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() }));
+    let report = judge_library("divider_short_cut", &lib, &array);
+    assert!(fails_with(&report, "has a licon of 0.190 x 0.400 um on its top head"), "{}", report.text());
+    assert_eq!(report.full_heads, 208);
 }
 
 #[test]

@@ -304,10 +304,10 @@ fn a_resistor_substrate_off_the_ground_net_is_refused() {
 
 #[test]
 fn absurd_sizes_and_counts_are_refused_before_drawing() {
-    refused("sink_wide_finger.toml", "w_um: 1000000000 um is more than");
-    refused("sink_many_fingers.toml", "fingers: 1000000000");
-    refused("res_long_segment.toml", "l_um: 1000000000 um is more than");
-    refused("decap_wide_pitch.toml", "unit.pitch_um: 1000000000 um is more than");
+    refused("sink_wide_finger.toml", "w_um: 1e9 um is more than the 100 um");
+    refused("sink_many_fingers.toml", "fingers: 1000000000 is more than the 200 fingers a device");
+    refused("res_long_segment.toml", "l_um: 1e9 um is more than the 500 um");
+    refused("decap_wide_pitch.toml", "unit.pitch_um: 1e9 um is more than the 200 um");
 }
 
 #[test]

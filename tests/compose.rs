@@ -45,7 +45,7 @@ fn parallel_switches(count: usize) -> (PathBuf, String) {
     let folder = scratch("compose", &format!("parallel_{count}_cells"));
     std::fs::copy("tests/cases/compose/nswitch.toml", folder.join("nswitch.toml")).unwrap();
     let cell = format!("parallel_{count}");
-    let mut text = format!("cell = \"{cell}\"\nports = [\"A\", \"B\", \"EN\", \"VSS\"]\n");
+    let mut text = format!("cell = \"{cell}\"\nports = [\"A\", \"B\", \"EN\", \"VSS\"]\nground = \"VSS\"\n");
     for i in 0..count {
         text.push_str(&format!(
             "\n[[instance]]\nname = \"pass{i}\"\ncell = \"nswitch\"\nnets = {{ EN = \"EN\", A = \"A\", B = \"B\", VSS = \"VSS\" }}\n"
@@ -222,7 +222,7 @@ fn a_missing_composite_is_refused() {
 
 #[test]
 fn a_garbled_composite_is_refused() {
-    refused("garbled.toml", "line 7");
+    refused("garbled.toml", "line 8");
 }
 
 // check
@@ -233,4 +233,14 @@ fn check_refuses_a_composite() {
     let stderr = String::from_utf8_lossy(&result.stderr);
     assert_eq!(result.status.code(), Some(2), "{stderr}");
     assert!(stderr.contains("tgate is a schematic"), "{stderr}");
+}
+
+#[test]
+fn an_instance_ground_on_a_signal_net_is_refused() {
+    refused("ground_on_signal.toml", "instance[0].nets.VSS: the ground of nswitch (pass) goes to 'A', not to the ground net VSS");
+}
+
+#[test]
+fn a_ground_that_is_no_port_is_refused() {
+    refused("ground_off_ports.toml", "ground: 'GND' is not one of the ports");
 }

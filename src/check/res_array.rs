@@ -13,7 +13,7 @@ use crate::check::trace::Nets;
 use crate::desc::{Connect, ResArray, Ring, RingKind};
 use crate::geom::{subtract, Rect};
 use crate::io::gds_read::{read_flat, Flat};
-use crate::tech::{Layer, POLY_LICON_END_ENCLOSURE, XHIGH_LICON_SPACE, XHIGH_LICON_WIDTH, XHIGH_WIDTHS};
+use crate::tech::{Layer, XHIGH_HEAD_CONTACTS, XHIGH_LICON_LENGTH, XHIGH_LICON_WIDTH, XHIGH_WIDTHS};
 
 /// One segment: its body, which way the current runs and the nets of its heads.
 #[derive(Clone, Debug, PartialEq)]
@@ -113,25 +113,21 @@ fn widths_um() -> String {
     XHIGH_WIDTHS.iter().map(|w| format!("{:.2}", *w as f64 / 1000.0)).collect::<Vec<_>>().join(", ")
 }
 
-/// Licons across a head of `width`: as many cuts as fit inside licon.8a at
-/// the spacing of the kit's heads, which the head model was fitted to, and
-/// never fewer than one.
-pub fn full_licon_row(width: i64) -> usize {
-    let room = width - 2 * POLY_LICON_END_ENCLOSURE;
-    let cuts = (room + XHIGH_LICON_SPACE) / (XHIGH_LICON_WIDTH + XHIGH_LICON_SPACE);
-    cuts.max(1) as usize
+/// Licons across a head of one of the kit's widths, from the kit's table.
+pub fn full_licon_row(width: i64) -> Option<usize> {
+    XHIGH_WIDTHS.iter().position(|w| *w == width).map(|k| XHIGH_HEAD_CONTACTS[k])
 }
 
 /// Licon cuts over `head`. Touching shapes are taken as one cut, so that a
 /// cut drawn twice or in pieces counts once.
-fn licons_on(head: &Rect, licons: &[Rect]) -> usize {
+fn licons_on(head: &Rect, licons: &[Rect]) -> Vec<Rect> {
     let mut cuts: Vec<Rect> = Vec::new();
     for licon in licons.iter().filter(|l| l.overlaps(head)) {
         let (joined, apart): (Vec<_>, Vec<_>) = cuts.into_iter().partition(|c| c.touches(licon));
         cuts = apart;
         cuts.push(joined.into_iter().fold(*licon, |a, c| a.union(&c)));
     }
-    cuts.len()
+    cuts
 }
 
 /// Touching marker rectangles of one placed cell, one group for each segment.
@@ -198,20 +194,36 @@ fn segments(flat: &Flat, nets: &mut Nets, d: &ResArray, failures: &mut Vec<Strin
         let roots = ids.map(|id| nets.root(id));
         let dummy = names.iter().all(|n| n.as_deref() == Some(d.substrate.as_str()));
         let ends = [sides[low][0].1, sides[high][0].1];
-        let counts = ends.map(|head| licons_on(&head, &licons));
+        let cuts = ends.map(|head| licons_on(&head, &licons));
+        let counts = [cuts[0].len(), cuts[1].len()];
         let segment = SegmentResult { body, upright, width, length, nets: names, licons: counts, roots, dummy };
 
-        // the kit's head resistance holds only for the full row
-        let full = full_licon_row(width);
+        // the kit's head resistance holds only for the full row of full-size cuts
         let labels = if upright { ["bottom", "top"] } else { ["left", "right"] };
-        for ((head, count), side) in ends.iter().zip(counts).zip(labels) {
-            if count != full {
-                let cuts = if count == 1 { "licon" } else { "licons" };
+        let size = if upright { (XHIGH_LICON_WIDTH, XHIGH_LICON_LENGTH) } else { (XHIGH_LICON_LENGTH, XHIGH_LICON_WIDTH) };
+        for ((head, cuts), side) in ends.iter().zip(&cuts).zip(labels) {
+            let count = cuts.len();
+            match full_licon_row(width) {
+                Some(full) if count != full => {
+                    let noun = if count == 1 { "licon" } else { "licons" };
+                    failures.push(format!(
+                        "{} has {count} {noun} on its {side} head at {}, a full row across {} um takes {full}",
+                        segment.place(),
+                        at_um(head),
+                        um3(width)
+                    ));
+                }
+                _ => {}
+            }
+            if let Some(cut) = cuts.iter().find(|c| (c.width(), c.height()) != size) {
                 failures.push(format!(
-                    "{} has {count} {cuts} on its {side} head at {}, a full row across {} um takes {full}",
+                    "{} has a licon of {} x {} um on its {side} head at {}, the kit's head contact is {} x {} um",
                     segment.place(),
-                    at_um(head),
-                    um3(width)
+                    um3(cut.width()),
+                    um3(cut.height()),
+                    at_um(cut),
+                    um3(size.0),
+                    um3(size.1)
                 ));
             }
         }
@@ -350,7 +362,7 @@ pub fn check_res(flat: &Flat, d: &ResArray) -> Result<ResReport, String> {
         }
     }
     report.dummies = segments.iter().filter(|s| s.dummy).count();
-    report.full_heads = segments.iter().map(|s| s.licons.iter().filter(|n| **n == full_licon_row(s.width)).count()).sum();
+    report.full_heads = segments.iter().map(|s| s.licons.iter().filter(|n| Some(**n) == full_licon_row(s.width)).count()).sum();
 
     // resistors: chains of active segments between named nets
     let active: Vec<usize> = (0..segments.len()).filter(|k| !segments[*k].dummy).collect();

@@ -9,15 +9,15 @@ use crate::desc::{self, Composite, Description};
 use crate::netlist::Circuit;
 use crate::prim;
 
-/// Ports of the cells met so far, by cell name.
+/// Ports and ground ports of the cells met so far, by cell name.
 struct Resolver {
     folder: PathBuf,
-    ports: HashMap<String, Vec<String>>,
+    ports: HashMap<String, (Vec<String>, Vec<String>)>,
     open: Vec<String>,
 }
 
 impl Resolver {
-    fn ports_of(&mut self, cell: &str) -> Result<Vec<String>, String> {
+    fn ports_of(&mut self, cell: &str) -> Result<(Vec<String>, Vec<String>), String> {
         if let Some(ports) = self.ports.get(cell) {
             return Ok(ports.clone());
         }
@@ -37,9 +37,12 @@ impl Resolver {
                 self.open.push(cell.to_string());
                 let circuit = self.circuit(inner).map_err(|e| format!("{}: {e}", path.display()))?;
                 self.open.pop();
-                circuit.ports
+                (circuit.ports, vec![inner.ground.clone()])
             }
-            primitive => prim::build(primitive).map_err(|e| format!("{}: {e}", path.display()))?.circuit.ports,
+            primitive => {
+                let built = prim::build(primitive).map_err(|e| format!("{}: {e}", path.display()))?;
+                (built.circuit.ports, built.ground)
+            }
         };
         self.ports.insert(cell.to_string(), ports.clone());
         Ok(ports)
@@ -52,7 +55,7 @@ impl Resolver {
         let mut reach: BTreeMap<&str, Vec<String>> = BTreeMap::new();
         for (i, instance) in composite.instances.iter().enumerate() {
             let key = format!("instance[{i}]");
-            let ports = self.ports_of(&instance.cell).map_err(|e| format!("{key}.cell: {e}"))?;
+            let (ports, grounds) = self.ports_of(&instance.cell).map_err(|e| format!("{key}.cell: {e}"))?;
             if let Some(extra) = instance.nets.keys().find(|p| !ports.contains(p)) {
                 return Err(format!("{key}.nets.{extra}: {} has no port {extra}", instance.cell));
             }
@@ -63,6 +66,16 @@ impl Resolver {
                 })?;
                 reach.entry(net.as_str()).or_default().push(format!("{}.{port}", instance.name));
                 terminals.push(net.as_str());
+            }
+            // an instance's substrate taps are on its ground, so that net is the composite's ground
+            for port in &grounds {
+                let net = &instance.nets[port];
+                if *net != composite.ground {
+                    return Err(format!(
+                        "{key}.nets.{port}: the ground of {} ({}) goes to '{net}', not to the ground net {}",
+                        instance.cell, instance.name, composite.ground
+                    ));
+                }
             }
             circuit.add(&instance.name, &instance.cell, &terminals, &[]);
         }

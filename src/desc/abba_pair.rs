@@ -194,6 +194,19 @@ impl AbbaPair {
         if self.rings[0].net != self.bulk {
             return Err(format!("ring: the innermost ring is the bulk, {} and not {}", self.bulk, self.rings[0].net));
         }
+        // the substrate ties the ground to every tap, so no signal terminal may be on it
+        for device in self.devices() {
+            let mut signals = vec![("drain", device.drain.as_str()), ("gate", device.gate.as_str())];
+            if kind == MosKind::Pfet {
+                signals.push(("source", self.source_of(device)));
+            }
+            if let Some((terminal, _)) = signals.iter().find(|(_, net)| **net == self.ground) {
+                return Err(format!("ground: '{}' is the {terminal} of {}, which the substrate would tie to the taps", self.ground, device.name));
+            }
+        }
+        if kind == MosKind::Pfet && self.bulk == self.ground {
+            return Err(format!("ground: '{}' is the n-well of the pfet row, which the substrate would short to", self.ground));
+        }
         let last = self.rings.len() - 1;
         if self.rings[last].net != self.ground {
             return Err(format!(

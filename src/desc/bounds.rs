@@ -24,21 +24,33 @@ pub const MIM_PLATE_MAX_UM: f64 = 100.0;
 pub const MIM_PITCH_MAX_UM: f64 = 200.0;
 /// Rows, and places in a row, of a MiM pattern, the dummy ring not counted.
 pub const MIM_SIDE_MAX: usize = 32;
+/// Capm of a MiM array with its dummy ring, which the geometry check's
+/// memory follows through the top-plate cuts (4.2 GB at 11.6 mm2).
+pub const MIM_AREA_MAX_UM2: f64 = 100_000.0;
 
 /// A size in nm, positive, on the 5 nm grid and at most `max_um`.
 pub fn size_nm(key: &str, um: f64, max_um: f64) -> Result<i64, String> {
-    if um.is_finite() && um > max_um {
-        return Err(format!("{key}: {um} um is more than the {max_um} um that a description may give"));
+    if um > max_um {
+        return Err(format!("{key}: {} um is more than the {max_um} um that a description may give", short(um)));
     }
-    um_to_nm(um).filter(|v| *v > 0).ok_or_else(|| format!("{key}: {um} is not a positive size on the 5 nm grid"))
+    um_to_nm(um).filter(|v| *v > 0).ok_or_else(|| format!("{key}: {} is not a positive size on the 5 nm grid", short(um)))
 }
 
-/// A count of at most `max`.
+/// A count of at most `max`, of the things that `what` names.
 pub fn count(key: &str, value: usize, max: usize, what: &str) -> Result<(), String> {
     if value > max {
-        return Err(format!("{key}: {value} {what}, more than the {max} that a description may give"));
+        return Err(format!("{key}: {value} is more than the {max} {what} that a description may give"));
     }
     Ok(())
+}
+
+/// A value as written for a person, in exponent form when it is huge.
+fn short(value: f64) -> String {
+    if value.abs() >= 1e6 {
+        format!("{value:e}")
+    } else {
+        format!("{value}")
+    }
 }
 
 #[cfg(test)]
@@ -49,14 +61,18 @@ mod tests {
     fn a_size_just_past_its_bound_is_refused_and_one_at_it_is_not() {
         assert_eq!(size_nm("w_um", 100.0, MOS_SIZE_MAX_UM), Ok(100_000));
         assert!(size_nm("w_um", 100.005, MOS_SIZE_MAX_UM).unwrap_err().starts_with("w_um: 100.005 um is more than"));
-        assert!(size_nm("w_um", 1e9, MOS_SIZE_MAX_UM).is_err());
+        assert_eq!(size_nm("w_um", 1e300, MOS_SIZE_MAX_UM).unwrap_err(), "w_um: 1e300 um is more than the 100 um that a description may give");
+        assert!(size_nm("w_um", f64::INFINITY, MOS_SIZE_MAX_UM).unwrap_err().starts_with("w_um: inf um is more than"));
         assert!(size_nm("w_um", f64::NAN, MOS_SIZE_MAX_UM).unwrap_err().contains("not a positive size"));
         assert!(size_nm("w_um", -1.0, MOS_SIZE_MAX_UM).unwrap_err().contains("not a positive size"));
     }
 
     #[test]
     fn a_count_just_past_its_bound_is_refused() {
-        assert_eq!(count("fingers", FINGERS_MAX, FINGERS_MAX, "fingers"), Ok(()));
-        assert!(count("fingers", FINGERS_MAX + 1, FINGERS_MAX, "fingers").unwrap_err().starts_with("fingers: 201 fingers"));
+        assert_eq!(count("fingers", FINGERS_MAX, FINGERS_MAX, "fingers a device"), Ok(()));
+        assert_eq!(
+            count("fingers", FINGERS_MAX + 1, FINGERS_MAX, "fingers a device").unwrap_err(),
+            "fingers: 201 is more than the 200 fingers a device that a description may give"
+        );
     }
 }

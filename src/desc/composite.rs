@@ -25,6 +25,8 @@ pub struct Instance {
 pub struct Composite {
     pub cell: String,
     pub ports: Vec<String>,
+    /// The port that every instance's ground net goes to.
+    pub ground: String,
     #[serde(rename = "instance")]
     pub instances: Vec<Instance>,
 }
@@ -41,6 +43,9 @@ impl Composite {
             if self.ports[..i].contains(port) {
                 return Err(format!("ports[{i}]: '{port}' is listed twice"));
             }
+        }
+        if !self.ports.contains(&self.ground) {
+            return Err(format!("ground: '{}' is not one of the ports", self.ground));
         }
         if self.instances.is_empty() {
             return Err("instance: a composite needs at least one instance".into());

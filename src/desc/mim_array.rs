@@ -2,7 +2,7 @@
 
 use serde::Deserialize;
 
-use crate::desc::bounds::{self, MIM_PITCH_MAX_UM, MIM_PLATE_MAX_UM, MIM_SIDE_MAX};
+use crate::desc::bounds::{self, MIM_AREA_MAX_UM2, MIM_PITCH_MAX_UM, MIM_PLATE_MAX_UM, MIM_SIDE_MAX};
 
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
 #[serde(rename_all = "lowercase")]
@@ -67,9 +67,20 @@ impl MimArray {
     pub fn validate(&self) -> Result<(), String> {
         self.plate()?;
         self.pitch()?;
-        bounds::count("pattern", self.pattern.len(), MIM_SIDE_MAX, "rows")?;
+        bounds::count("pattern", self.pattern.len(), MIM_SIDE_MAX, "rows of a pattern")?;
+        let mut widest = 0;
         for (r, row) in self.pattern.iter().enumerate() {
-            bounds::count(&format!("pattern[{r}]"), row.split_whitespace().count(), MIM_SIDE_MAX, "places")?;
+            let places = row.split_whitespace().count();
+            bounds::count(&format!("pattern[{r}]"), places, MIM_SIDE_MAX, "places in a row")?;
+            widest = widest.max(places);
+        }
+        let units = (self.pattern.len() + 2) * (widest + 2);
+        let area = units as f64 * self.unit.plate_um * self.unit.plate_um;
+        if area > MIM_AREA_MAX_UM2 {
+            return Err(format!(
+                "pattern: {units} units of {} um with the dummy ring hold {area:.0} um2 of capm, more than the {MIM_AREA_MAX_UM2} um2 that a description may give",
+                self.unit.plate_um
+            ));
         }
         if self.groups.is_empty() {
             return Err("group: no groups".into());

@@ -291,10 +291,10 @@ impl ResArray {
             if e.count == Some(0) {
                 return Err(format!("{key}.count: a family needs at least one member"));
             }
-            bounds::count(&format!("{key}.segments"), e.segments, SEGMENTS_MAX, "segments")?;
-            bounds::count(&format!("{key}.count"), e.count.unwrap_or(1), SEGMENTS_MAX, "members")?;
+            bounds::count(&format!("{key}.segments"), e.segments, SEGMENTS_MAX, "segments of an array")?;
+            bounds::count(&format!("{key}.count"), e.count.unwrap_or(1), SEGMENTS_MAX, "members of a family")?;
             total += e.segments * e.count.unwrap_or(1);
-            bounds::count(&format!("{key}.segments"), total, SEGMENTS_MAX, "segments in the array up to this resistor")?;
+            bounds::count(&format!("{key}.segments"), total, SEGMENTS_MAX, "segments of an array")?;
             for (net, which) in [(&e.a, "a"), (&e.b, "b")] {
                 if !super::name::plain_name(net) {
                     return Err(format!("{key}.{which}: '{net}' is not a plain net name"));

@@ -156,7 +156,7 @@ impl TrimMirror {
             return Err(format!("trim: {} nets given, the mirror has {TRIM_BITS} trim bits", self.trim.len()));
         }
         let rows = self.rows()?;
-        bounds::count("units", rows.iter().map(|r| r.len()).sum(), MIRROR_PLACES_MAX, "places")?;
+        bounds::count("units", rows.iter().map(|r| r.len()).sum(), MIRROR_PLACES_MAX, "places of the mirror rows")?;
         for (k, row) in rows.iter().enumerate() {
             if row.len() != rows[0].len() {
                 return Err(format!("units: row {k} has {} places and row 0 has {}, so the rows would not line up", row.len(), rows[0].len()));

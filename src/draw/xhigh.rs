@@ -80,13 +80,13 @@ pub fn draw_implants(cell: &mut Cell, poly: &Rect) -> Rect {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::tech::{LI_SPACE, MET1_SPACE, XHIGH_WIDTHS};
+    use crate::tech::{LI_SPACE, MET1_SPACE, XHIGH_HEAD_CONTACTS, XHIGH_WIDTHS};
 
     #[test]
     fn heads_take_the_kit_contact_counts() {
         // the counts of the kit's own heads at 0.52 um spacing
-        let counts: Vec<i64> = XHIGH_WIDTHS.iter().map(|w| contacts_across(*w)).collect();
-        assert_eq!(counts, [1, 1, 2, 4, 8]);
+        let counts: Vec<usize> = XHIGH_WIDTHS.iter().map(|w| contacts_across(*w) as usize).collect();
+        assert_eq!(counts, XHIGH_HEAD_CONTACTS);
     }
 
     #[test]

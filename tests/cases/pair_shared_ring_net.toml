@@ -1,6 +1,7 @@
 # A small pfet pair whose n-well ring and substrate ring sit on one net, so
 # the ring check must tell the two loops of VSS apart. No circuit ties a
-# pfet's well to ground; the case is for the check alone.
+# pfet's well to ground, and tumbl build refuses it. The case is for the
+# check alone, drawn by the generator without the description's validation.
 
 cell = "pair_shared_ring_net"
 primitive = "abba_pair"

@@ -19,8 +19,10 @@ c1 out 0 1n
 .control
 op
 {switch}
+{before}
 noise v(out) v1 dec 10 10 1meg 1
 {guard}
+{again}
 let output_uv = 1e6 * onoise_total
 echo "output_noise_uvrms = $&output_uv"
 .endc
@@ -28,19 +30,22 @@ echo "output_noise_uvrms = $&output_uv"
 """
 
 
-def run(option, switch):
-    text = DECK.format(option=option, switch="option sparse" if switch else "", guard=GUARD.read_text())
+def run(option, switch, before=True, again=False):
+    guard = GUARD.read_text()
+    mark = "set plot_before_noise = $curplot"
+    second = f"{mark}\nnoise v(out) v1 dec 10 10 1meg 1\n{guard}" if again else ""
+    text = DECK.format(option=option, switch="option sparse" if switch else "", before=mark if before else "", guard=guard, again=second)
     log = deck.run(text)
     found = re.search(r"^output_noise_uvrms = ([-+0-9.eE]+)$", log, re.M)
     return log, float(found.group(1)) if found else None
 
 
 def guard_fired(log):
-    return "Error: the noise analysis made no noise plot" in log
+    return "Error: the noise analysis made no noise plot" in log or "Error: plot_before_noise" in log
 
 
 class NoiseGuard(unittest.TestCase):
-    def test_klu_without_the_switch_voids_the_run(self):
+    def test_klu_without_the_switch_prints_an_error_line(self):
         log, figure = run("klu", switch=False)
         self.assertIn("not (yet) supported with 'option KLU'", log)
         self.assertTrue(guard_fired(log), log)
@@ -52,6 +57,15 @@ class NoiseGuard(unittest.TestCase):
         log, sparse = run("sparse", switch=False)
         self.assertFalse(guard_fired(log), log)
         self.assertAlmostEqual(with_klu, sparse, places=5)
+
+    def test_a_second_noise_analysis_passes_the_guard(self):
+        log, figure = run("klu", switch=True, again=True)
+        self.assertFalse(guard_fired(log), log)
+        self.assertIsNotNone(figure)
+
+    def test_a_bench_that_marks_no_plot_before_its_analysis_fails(self):
+        log, _ = run("klu", switch=True, before=False)
+        self.assertIn("Error: plot_before_noise was not set", log)
 
     def test_the_figure_matches_kt_over_c_in_the_band(self):
         # 4kTR / (1 + (2 pi f R C)^2) from 10 Hz to 1 MHz integrates to
@@ -65,7 +79,7 @@ class NoiseGuard(unittest.TestCase):
     def test_ota_noise_switches_before_its_analysis_and_includes_the_guard(self):
         lines = [line.strip() for line in BENCH.read_text().splitlines()]
         analysis = next(i for i, line in enumerate(lines) if line.startswith("noise "))
-        self.assertEqual(lines[analysis - 1], "option sparse")
+        self.assertEqual(lines[analysis - 2 : analysis], ["option sparse", "set plot_before_noise = $curplot"])
         self.assertEqual(lines[analysis + 1], ".include $ROOT/benches/noise_plot_guard.inc")
 
 

@@ -1,5 +1,6 @@
 cell = "cycle_b"
 ports = ["A", "B"]
+ground = "A"
 
 [[instance]]
 name = "inner"

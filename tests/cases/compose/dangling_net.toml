@@ -1,5 +1,6 @@
 cell = "dangling_net"
 ports = ["A", "EN", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "pass"

@@ -1,5 +1,6 @@
 cell = "dashed_net"
 ports = ["A", "EN", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "pass"

@@ -1,5 +1,6 @@
 cell = "garbled"
 ports = ["A", "B", "EN", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "pass"

@@ -1,5 +1,6 @@
 cell = "idle_port"
 ports = ["A", "B", "EN", "VSS", "SPARE"]
+ground = "VSS"
 
 [[instance]]
 name = "pass"

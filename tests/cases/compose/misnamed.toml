@@ -1,5 +1,6 @@
 cell = "misnamed"
 ports = ["A", "B", "EN", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "pass"

@@ -2,6 +2,7 @@
 
 cell = "mux"
 ports = ["OUT", "IN0", "IN1", "SEL", "SELB", "CLR", "VDD", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "gate1"

@@ -1,5 +1,6 @@
 cell = "no_description"
 ports = ["D", "CK", "Q"]
+ground = "D"
 
 [[instance]]
 name = "store"

@@ -1,5 +1,6 @@
 cell = "open_port"
 ports = ["A", "B", "EN", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "pass"

@@ -1,5 +1,6 @@
 cell = "portless"
 ports = []
+ground = "VSS"
 
 [[instance]]
 name = "pass"

@@ -1,5 +1,6 @@
 cell = "self_instance"
 ports = ["A", "B"]
+ground = "A"
 
 [[instance]]
 name = "inner"

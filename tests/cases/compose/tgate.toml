@@ -1,5 +1,6 @@
 cell = "tgate"
 ports = ["B", "A", "EN", "ENB", "VDD", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "pass_p"

@@ -1,5 +1,6 @@
 cell = "twice_listed_port"
 ports = ["A", "B", "EN", "A", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "pass"

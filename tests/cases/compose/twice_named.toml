@@ -1,5 +1,6 @@
 cell = "twice_named"
 ports = ["A", "B", "EN", "VSS"]
+ground = "VSS"
 
 [[instance]]
 name = "pass"

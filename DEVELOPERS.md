@@ -4,7 +4,7 @@
 
 A cell is one description in `cells/NAME.toml` that names its primitive. `tumbl build` reads it, builds the cell library, the circuit and the abstract in memory, and writes the three views only when all of them are made. A description with a missing or unknown key, an unknown primitive, a size off the 5 nm grid or under a rule, or a pattern that the router cannot draw stops with the file and the key in the message, and writes nothing. A missing key is reported with the table that lacks it.
 
-Every primitive names its `ground` net (the MiM array, which has no tap, takes its dummy net). Every p+ substrate tap and every bulk that reaches the p-substrate must be on it: the substrate ring of a pair and its bulk when it is an nfet row, the resistor array's `substrate`, and the trim mirror's ring and sources. An n-well ring may sit on any net. A device whose drain is its source is refused.
+Every primitive names its `ground` net (the MiM array, which has no tap, takes its dummy net), and the LEF marks that pin USE GROUND. Every p+ substrate tap and every bulk that reaches the p-substrate must be on it: the substrate ring of a pair and its bulk when it is an nfet row, the resistor array's `substrate`, and the trim mirror's ring and sources. The ground may be no device's drain or gate, nor a pfet's source or n-well, and an n-well ring may sit on any other net. A device whose drain is its source is refused. A composite names its `ground` among its ports, and every instance's ground port must go to it.
 
 Sizes and counts are bounded in `desc::bounds` before anything is drawn, and a description past a bound is refused with its key:
 
@@ -17,9 +17,9 @@ Sizes and counts are bounded in `desc::bounds` before anything is drawn, and a d
 | segments of a resistor array, and rows | 2000, and 50 |
 | MiM plate and pitch | 100 um and 200 um |
 | rows of a MiM pattern, and places in a row | 32 |
-| instances of a composite | 10,000 |
+| capm of a MiM array with its dummy ring | 0.1 mm2 |
 
-At these bounds the largest cell stays under 50 mm on a side, well inside the range of a GDS coordinate.
+A composite holds at most 10,000 instances (`desc::composite`). At these bounds the largest cell stays under 50 mm on a side, well inside the range of a GDS coordinate, and neither `tumbl build` nor `tumbl check` needs more than about 200 MB.
 
 A composite description has no `primitive` key. It lists `[[instance]]` tables, each naming a cell described in `cells/` and a `nets` table from that cell's ports to the composite's nets, and `ports` in their order. Without a tile plan it is the cell's schematic: `tumbl build` writes its netlist alone, one X instance line for each instance (never a multiplier), and says that the layout views come with its tile plan. It refuses an instance port left unconnected, a port that the cell lacks, a composite port that reaches no instance, an inner net on one terminal alone, and a cell that contains itself.
 
