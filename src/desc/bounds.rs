@@ -44,7 +44,7 @@ pub fn count(key: &str, value: usize, max: usize, what: &str) -> Result<(), Stri
     Ok(())
 }
 
-/// A value as written for a person, in exponent form when it is huge.
+/// A value for a message, in exponent form when it is huge.
 fn short(value: f64) -> String {
     if value.abs() >= 1e6 {
         format!("{value:e}")
