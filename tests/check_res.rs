@@ -450,6 +450,18 @@ fn rect_of(b: &GdsBoundary) -> Rect {
     Rect::new(b.xy[0].x as i64, b.xy[0].y as i64, b.xy[2].x as i64, b.xy[2].y as i64)
 }
 
+/// The shapes on `layer` of the top cell.
+fn shapes_on(lib: &GdsLibrary, layer: Layer) -> Vec<Rect> {
+    lib.structs[0]
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == layer.gds() => Some(rect_of(b)),
+            _ => None,
+        })
+        .collect()
+}
+
 /// Drops the shapes on `layer` that `which` picks.
 fn drop_shapes(lib: &mut GdsLibrary, layer: Layer, which: impl Fn(&Rect) -> bool) -> usize {
     let mut dropped = 0;
@@ -481,15 +493,7 @@ fn a_divider_head_one_licon_short_fails() {
     let clean = judge_library("divider_clean", &lib, &array);
     let top = clean.segments.iter().find(|s| s.nets[1].as_deref() == Some("VDD")).expect("a divider segment on VDD");
     let head = Rect::new(top.body.x0, top.body.y1, top.body.x1, top.body.y1 + HEAD);
-    let licons: Vec<Rect> = lib.structs[0]
-        .elems
-        .iter()
-        .filter_map(|e| match e {
-            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == Layer::Licon.gds() => Some(rect_of(b)),
-            _ => None,
-        })
-        .filter(|r| r.overlaps(&head))
-        .collect();
+    let licons: Vec<Rect> = shapes_on(&lib, Layer::Licon).into_iter().filter(|r| r.overlaps(&head)).collect();
     assert_eq!(licons.len(), 2);
     assert_eq!(drop_shapes(&mut lib, Layer::Licon, |r| *r == licons[0]), 1);
 
@@ -528,14 +532,7 @@ fn a_dummy_cut_from_the_ring_fails() {
 fn a_unit_resistor_off_its_rail_fails() {
     // the via that joins the riser of one unit's bottom head to its rail
     let (array, mut lib) = generated();
-    let vias: Vec<Rect> = lib.structs[0]
-        .elems
-        .iter()
-        .filter_map(|e| match e {
-            GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == Layer::Via.gds() => Some(rect_of(b)),
-            _ => None,
-        })
-        .collect();
+    let vias = shapes_on(&lib, Layer::Via);
     let lowest = vias.iter().map(|v| v.y0).min().unwrap();
     let first = *vias.iter().filter(|v| v.y0 == lowest).min_by_key(|v| v.x0).unwrap();
     assert_eq!(drop_shapes(&mut lib, Layer::Via, |r| *r == first), 1);

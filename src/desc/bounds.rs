@@ -18,8 +18,8 @@ pub const RES_LENGTH_MAX_UM: f64 = 500.0;
 pub const SEGMENTS_MAX: usize = 2000;
 /// Rows of a resistor array.
 pub const RES_ROWS_MAX: usize = 50;
-/// Plate side of a MiM unit.
-pub const MIM_PLATE_MAX_UM: f64 = 100.0;
+/// Plate side of a MiM unit, the largest that the array's routing was drawn for.
+pub const MIM_PLATE_MAX_UM: f64 = crate::tech::mim_array::PLATE_MAX as f64 / 1000.0;
 /// Pitch of the MiM units.
 pub const MIM_PITCH_MAX_UM: f64 = 200.0;
 /// Rows, and places in a row, of a MiM pattern, the dummy ring not counted.

@@ -80,9 +80,6 @@ fn check_sizes(d: &MimArray) -> Result<(i64, i64), String> {
             um(needed)
         ));
     }
-    if plate > PLATE_MAX {
-        return Err(format!("unit.plate_um: {} um is larger than the {} um the router was drawn for", d.unit.plate_um, um(PLATE_MAX)));
-    }
     let gap = TAB + CAPM_FOREIGN_MET3_SPACE + GAP_MARGIN;
     if pitch - plate < gap {
         return Err(format!(
