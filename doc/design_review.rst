@@ -866,10 +866,11 @@ with its test.
        drawn, and refused past its bound with the file and the key. The MiM
        array's capm with its ring is held to 0.1 mm2 as well, because the
        geometry check's memory follows the top-plate cuts (review row Q3).
-       At the bounds a build took at most 2.3 s and 195 MB and a check at
-       most 1.0 s and 166 MB (a pair of 200 fingers of 14 by 100 um, a
+       At the bounds a build took at most 0.6 s and 195 MB and a check at
+       most 1.4 s and 166 MB (a pair of 200 fingers of 14 by 100 um, a
        mirror of 399 places, 2000 resistor segments of 500 um, and 100 MiM
-       units of 31 um with their ring).
+       units of 31 um with their ring), in one run of each under
+       ``/usr/bin/time`` with the compiler of commit 808274a.
      - ``absurd_sizes_and_counts_are_refused_before_drawing`` (the four
        cases, each exiting 2 with no view written), and the tests of
        ``tests/bounds.rs``, which parse a valid description at every bound
