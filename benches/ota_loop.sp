@@ -6,13 +6,12 @@ ota and dac_core loop gain in static PHI1 and static PHI2, at mid-code
 * source of VCMI - VCMO, and CMC follows a CM servo through another, because
 * at 125 C the switches' leakage into VG and CMC outweighs a 1 TOhm feed. A
 * replica OTA on its own supply, with the ota_ac load, takes the trim search
-* at 27 C in static PHI2, as ota_ac's DUT does, and the DUT takes the code
-* it finds.
+* at 27 C in static PHI2, as ota_ac's DUT does, bisecting the codes, and the
+* DUT takes the code it finds.
 
 xdut VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VGP VGN XP XN CMC PHI1 PHI2 VCMO ota
 xcore VDD VSS VREFP VREFN PHI1 PHI2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13
 + YP YN VGP VGN VCMI dac_core
-xreplica VDDR VSS IBIASR RTRIM0 RTRIM1 RTRIM2 RTRIM3 RVGP RVGN ROUTP ROUTN RCMC PHI1 PHI2 VCMO ota
 
 vsupply VDD 0 {vdd}
 vvss VSS 0 0
@@ -63,34 +62,11 @@ btrim2 TRIM2 0 v = {vdd} * (floor(v(code) / 4 + 0.125) - 2 * floor(v(code) / 8 +
 btrim3 TRIM3 0 v = {vdd} * (floor(v(code) / 8 + 0.0625) - 2 * floor(v(code) / 16 + 0.03125))
 
 * replica, searched through vsearch
-vreplica VDDR 0 {vdd}
-ibiasr VDDR IBIASR dc 10u
-vsearch rcode 0 0
-brtrim0 RTRIM0 0 v = {vdd} * (floor(v(rcode) + 0.5) - 2 * floor(v(rcode) / 2 + 0.25))
-brtrim1 RTRIM1 0 v = {vdd} * (floor(v(rcode) / 2 + 0.25) - 2 * floor(v(rcode) / 4 + 0.125))
-brtrim2 RTRIM2 0 v = {vdd} * (floor(v(rcode) / 4 + 0.125) - 2 * floor(v(rcode) / 8 + 0.0625))
-brtrim3 RTRIM3 0 v = {vdd} * (floor(v(rcode) / 8 + 0.0625) - 2 * floor(v(rcode) / 16 + 0.03125))
-rrfbp ROUTP rfbp 1e12 noisy=0
-vrheldp rgp rfbp dc -0.7
-crgp rgp 0 1
-vrinp RVGP rgp dc 0 ac 0.5
-rrfbn ROUTN rfbn 1e12 noisy=0
-vrheldn rgn rfbn dc -0.7
-crgn rgn 0 1
-vrinn RVGN rgn dc 0 ac -0.5
-brservo rservo 0 v = 0.9 + 0.9 * tanh((1000 * ((v(ROUTP) + v(ROUTN)) / 2 - v(VCMO)) - 0.2) / 0.9)
-lrservo rservo RCMC 1e12
-xrextp ROUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
-xrnetp ROUTP 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
-xrextn ROUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
-xrnetn ROUTN 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
-.nodeset v(CMC)=0.7 v(XP)=0.9 v(XN)=0.9 v(YP)=0.9 v(YN)=0.9 v(VGP)=0.2 v(VGN)=0.2 v(VCMI)=0.2
-.nodeset v(RCMC)=0.7 v(ROUTP)=0.9 v(ROUTN)=0.9
-
+.include $ROOT/benches/trim_replica.inc
 .control
-set search_p = ROUTP
-set search_n = ROUTN
+set trim_bisect
 .endc
+.nodeset v(CMC)=0.7 v(XP)=0.9 v(XN)=0.9 v(YP)=0.9 v(YN)=0.9 v(VGP)=0.2 v(VGN)=0.2 v(VCMI)=0.2
 
 .include $ROOT/benches/trim_search.inc
 

@@ -7,7 +7,6 @@ ota input-referred noise from 20 Hz to 20 kHz in static PHI2
 * so that inoise_total is the differential input-referred noise.
 
 xdut VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VGP VGN OUTP OUTN CMC PHI1 PHI2 VCMO ota
-xreplica VDDR VSS IBIASR RTRIM0 RTRIM1 RTRIM2 RTRIM3 RVGP RVGN ROUTP ROUTN RCMC PHI1 PHI2 VCMO ota
 
 vsupply VDD 0 {vdd}
 vvss VSS 0 0
@@ -17,27 +16,7 @@ vphi2 PHI2 0 {vdd}
 vvcmo VCMO 0 0.9
 
 * replica, searched through vsearch
-vreplica VDDR 0 {vdd}
-ibiasr VDDR IBIASR dc 10u
-vsearch rcode 0 0
-brtrim0 RTRIM0 0 v = {vdd} * (floor(v(rcode) + 0.5) - 2 * floor(v(rcode) / 2 + 0.25))
-brtrim1 RTRIM1 0 v = {vdd} * (floor(v(rcode) / 2 + 0.25) - 2 * floor(v(rcode) / 4 + 0.125))
-brtrim2 RTRIM2 0 v = {vdd} * (floor(v(rcode) / 4 + 0.125) - 2 * floor(v(rcode) / 8 + 0.0625))
-brtrim3 RTRIM3 0 v = {vdd} * (floor(v(rcode) / 8 + 0.0625) - 2 * floor(v(rcode) / 16 + 0.03125))
-rrfbp ROUTP rfbp 1e12 noisy=0
-vrheldp rgp rfbp dc -0.7
-crgp rgp 0 1
-vrinp RVGP rgp dc 0 ac 0.5
-rrfbn ROUTN rfbn 1e12 noisy=0
-vrheldn rgn rfbn dc -0.7
-crgn rgn 0 1
-vrinn RVGN rgn dc 0 ac -0.5
-brservo rservo 0 v = 0.9 + 0.9 * tanh((1000 * ((v(ROUTP) + v(ROUTN)) / 2 - v(VCMO)) - 0.2) / 0.9)
-lrservo rservo RCMC 1e12
-xrextp ROUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
-xrnetp ROUTP 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
-xrextn ROUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
-xrnetn ROUTN 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
+.include $ROOT/benches/trim_replica.inc
 
 * DUT, at the code that vcode holds
 vcode code 0 0
@@ -56,16 +35,11 @@ cgn gn 0 1
 einn VGN gn drive 0 -0.5
 bservo servo 0 v = 0.9 + 0.9 * tanh((1000 * ((v(OUTP) + v(OUTN)) / 2 - v(VCMO)) - 0.2) / 0.9)
 lservo servo CMC 1e12
-.nodeset v(CMC)=0.7 v(OUTP)=0.9 v(OUTN)=0.9 v(RCMC)=0.7 v(ROUTP)=0.9 v(ROUTN)=0.9
+.nodeset v(CMC)=0.7 v(OUTP)=0.9 v(OUTN)=0.9
 xextp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
 xnetp OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 xextn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
 xnetn OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
-
-.control
-set search_p = ROUTP
-set search_n = ROUTN
-.endc
 
 .include $ROOT/benches/trim_search.inc
 

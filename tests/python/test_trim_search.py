@@ -36,6 +36,7 @@ btrim3 trim3 0 v = 1.8 * (floor(v(code) / 8 + 0.0625) - 2 * floor(v(code) / 16 +
 .control
 {search_p}
 set search_n = outn
+{bisect}
 .endc
 .include {script}
 .control
@@ -48,7 +49,7 @@ echo "bench: after the search at $&bench_temp C with code $&bench_code, trim_cod
 """
 
 
-def run(ugf_mhz, temp=27, tc=0, source="vsearch", search_p=True, stall=-1):
+def run(ugf_mhz, temp=27, tc=0, source="vsearch", search_p=True, stall=-1, bisect=False):
     # differential gain is gm / (s * 1 pF) across the stub's load
     gm = " ".join(
         f"g{code}={1e-12 if f is FAILS else 2 * math.pi * 1e-12 * f * 1e6:.6e}"
@@ -63,6 +64,7 @@ def run(ugf_mhz, temp=27, tc=0, source="vsearch", search_p=True, stall=-1):
         temp=temp,
         source=source,
         search_p="set search_p = outp" if search_p else "",
+        bisect="set trim_bisect" if bisect else "",
     )
     return deck.run(text, "bench.sp")
 
@@ -167,6 +169,86 @@ class TrimSearch(unittest.TestCase):
         log = run(RISING, temp=125, tc=-0.002)
         self.assertEqual(errors(log), [], log)
         self.assertPick(log, code=6, found=1, failed=0, low=6)
+        self.assertEqual({temp for _, temp in codes(log).values()}, {27.0}, log)
+        self.assertAlmostEqual(after(log)[0], 125, delta=0.01)
+
+
+class TrimBisection(unittest.TestCase):
+    def assertPick(self, log, code, found, low):
+        self.assertEqual(
+            figures(log),
+            {"trim_code": str(code), "trim_found": str(found), "trim_failed": "0", "trim_low": str(low)},
+            log,
+        )
+        self.assertEqual(after(log)[1], code, log)
+
+    def test_the_first_code_over_the_target_is_picked_from_four_codes(self):
+        log = run(RISING, bisect=True)
+        self.assertEqual(errors(log), [], log)
+        # 7 met, 3 low, 5 low, 6 met
+        self.assertEqual(sorted(codes(log)), [3, 5, 6, 7], log)
+        self.assertPick(log, code=6, found=1, low=2)
+
+    def test_a_target_just_met_at_code_0_and_just_missed_at_code_15(self):
+        log = run([38.5 + code for code in range(16)], bisect=True)
+        self.assertEqual(errors(log), [], log)
+        self.assertEqual(sorted(codes(log)), [0, 1, 3, 7], log)
+        self.assertPick(log, code=0, found=1, low=0)
+        log = run([22.6 + code for code in range(16)], bisect=True)
+        self.assertEqual(errors(log), [], log)
+        self.assertEqual(sorted(codes(log)), [7, 11, 13, 14, 15], log)
+        self.assertPick(log, code=15, found=0, low=5)
+
+    def test_the_pick_falls_in_both_directions(self):
+        # the crossing above and below the first bisection code
+        for ugf, code in (([30 + code for code in range(16)], 8), ([35 + code for code in range(16)], 3)):
+            with self.subTest(code=code):
+                log = run(ugf, bisect=True)
+                self.assertEqual(errors(log), [], log)
+                self.assertEqual(figures(log)["trim_code"], str(code), log)
+
+    def test_a_failed_code_on_the_path_voids_the_run(self):
+        for failed in (7, 5):
+            with self.subTest(failed=failed):
+                ugf = list(RISING)
+                ugf[failed] = FAILS
+                log = run(ugf, bisect=True)
+                self.assertTrue(
+                    any(line.startswith(f"Error: trim search: code {failed} failed, so the bisection") for line in errors(log)),
+                    log,
+                )
+                self.assertNotIn("trim_found = ", log)
+
+    def test_a_crossing_outside_10_to_300_mhz_on_the_path_voids_the_run(self):
+        for code, ugf_mhz in ((7, 301), (5, 9.9)):
+            with self.subTest(code=code, ugf_mhz=ugf_mhz):
+                ugf = list(RISING)
+                ugf[code] = ugf_mhz
+                log = run(ugf, bisect=True)
+                self.assertTrue(
+                    any(line.startswith(f"Error: trim search: code {code} failed") for line in errors(log)), log
+                )
+                self.assertNotIn("trim_found = ", log)
+
+    def test_both_searches_give_a_code_the_same_ugf_within_0_01_percent(self):
+        # ngspice places the points of the narrower sweep a little apart
+        # from those of the wide one, 0.004 % here
+        full = codes(run(RISING))
+        for code, (ugf, _) in codes(run(RISING, bisect=True)).items():
+            self.assertAlmostEqual(ugf, full[code][0], delta=1e-4 * ugf, msg=code)
+
+    def test_a_failed_code_off_the_path_is_not_measured(self):
+        ugf = list(RISING)
+        ugf[2] = FAILS
+        log = run(ugf, bisect=True)
+        self.assertEqual(errors(log), [], log)
+        self.assertNotIn(2, codes(log), log)
+        self.assertPick(log, code=6, found=1, low=2)
+
+    def test_the_bisection_runs_at_27_c_and_the_run_temperature_comes_back(self):
+        log = run(RISING, temp=125, tc=-0.002, bisect=True)
+        self.assertEqual(errors(log), [], log)
+        self.assertPick(log, code=6, found=1, low=2)
         self.assertEqual({temp for _, temp in codes(log).values()}, {27.0}, log)
         self.assertAlmostEqual(after(log)[0], 125, delta=0.01)
 
