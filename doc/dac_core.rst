@@ -68,12 +68,28 @@ gates and the two VG switches) and P2B (their pfets), each port seeing one
 small inverter.
 
 At the end of PHI1 the VCMI switches and the reference switches turn off close
-together, in an order set by path length and not by design. The charge that a
-unit keeps then depends a little on which switch opened first, but the error
-is the same for every unit at one code and so linear in the code. The OUT
+together, in an order set by path length and not by design: P1 drives the
+VCMI switches directly and the reference switches through a NAND and an
+inverter, so the top plates open a little first. The charge that a unit
+keeps then depends a little on which switch opened first, but the error is
+the same for every unit at one code and so linear in the code. The OUT
 gates and the VG switches share P2 and open together at the end of PHI2. An
 early phase for the top-plate switches can be added with the stage's tile
 plan.
+
+Once both have opened, each unit's resistor head and bottom plate float with
+the charge that its reference switch left on them, and move by up to 0.2 V
+(a scratch transient at tt and 27 C) until PHI2 joins them to OUT. The top
+plates' charge, which is what the unit transfers, does not change, but the
+charge of the floating heads reaches the outputs at every PHI2 edge, and
+what the two sides do not cancel moves the output common mode for a few
+nanoseconds. The VREFN switch is therefore as wide as the VREFP switch
+(2 x 3 um), so that the two leave nearly equal charges of opposite sign, and
+two buffer inverters cross-coupled between P2 and P2B hold each edge of one
+until the other moves, so that every OUT gate's nfet and pfet switch
+together. In ``cmfb_step`` at ss and -40 C these two changes took the
+largest output-CM excursion from 33.8 mV to 23.1 mV. What is left is given
+by the stretch row ``cmfb_edge_peak`` (the OTA's note, section CMFB).
 
 Switches
 --------
@@ -94,9 +110,9 @@ extracted figure of the sign-off.
      - Worst on-resistance
    * - dac_vrefn_switch
      - nfet_01v8, A to VREFN
-     - 2 x 1 / 0.15
+     - 2 x 3 / 0.15
      - 0.55
-     - 1.21 kOhm (ss, 125 C)
+     - 0.35 kOhm (ss, 125 C)
    * - dac_vrefp_switch
      - pfet_01v8, A to VREFP
      - 2 x 3 / 0.15
@@ -160,7 +176,8 @@ multiplier.
    * - dac_driver_phase
      - PHI1: logic inverter, buffer inverter to P1. PHI2: logic inverter to
        Q2B, buffer inverter to P2, logic inverter to Q2, two buffer
-       inverters in parallel to P2B
+       inverters in parallel to P2B, and two buffer inverters cross-coupled
+       between P2 and P2B
      - P1: 28 NAND inputs and 2 VCMI switches. P2: 28 OUT nfets and 2 VG
        switches. P2B: 28 OUT pfets
 
@@ -377,10 +394,14 @@ replica's trim search and 5.5 s for the two probes with their operating
 points. The search takes 83 % of the run because each of its 16 codes needs
 an operating point and an AC sweep of the whole deck, the DUT and dac_core
 included, although only the replica is measured. It costs about 15 clock
-cycles of a transient of this deck at the plan's 2.3 s a cycle, so the
-transient benches that follow should bisect the codes, as the plan allows
-(TUMBL architecture, section Budgets). The whole sign-off of 4a903e0 took
-36.1 CPU minutes, of which the nine ota_loop runs are about 6.3.
+cycles of a transient of this deck at the plan's 2.3 s a cycle. The whole
+sign-off of 4a903e0 took 36.1 CPU minutes, of which the nine ota_loop runs
+are about 6.3. The replica of ``ota_loop``, ``ota_cm`` and ``cmfb_step``
+therefore bisects the codes, as the plan allows (TUMBL architecture,
+section Budgets): it measures 4 or 5 codes, each swept at 40 points a
+decade from 10 to 300 MHz where the full search sweeps 1 MHz to 1 GHz, and
+picks the code that the full search picks wherever the UGF rises with the
+code (``benches/trim_search.inc`` and its tests).
 
 A bench run outside the sign-off must use the kit's init file (``ngbehavior``
 ``hsa``), as the sign-off does. Without it ngspice's subcircuit expansion
@@ -391,9 +412,9 @@ Area
 ----
 
 From the LEF sizes, one unit's switch set (VREFP and VREFN switches and OUT
-gate) takes 438 um2, the 28 sets and the two top switches 12,400 um2, one
-unit driver 1,210 um2 and all drivers 18,300 um2. The switches and drivers
-together take about 30,700 um2 before routing, five times the 6,000 um2 of
+gate) takes 451 um2, the 28 sets and the two top switches 12,800 um2, one
+unit driver 1,210 um2 and all drivers 18,700 um2. The switches and drivers
+together take about 31,500 um2 before routing, five times the 6,000 um2 of
 the plan's area budget (TUMBL architecture, section Budgets). Most of the
 drivers' area is the guard ring of each single device (a 1 um nfet is
 6.09 x 8.02 um in its ring). The drivers are to be drawn as rows of devices
