@@ -6,7 +6,7 @@ CONFIG := signoff/dac.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile sink-vdsat mirror-op ota-op switch-op loop-load clean
+.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile sink-vdsat mirror-op ota-op switch-op loop-load cm-loop cm-long clean
 
 all: views signoff
 
@@ -111,6 +111,37 @@ loop-load:
 	cat netlist/*.spice > build/loop_load/cells.spice
 	cd build/loop_load && ngspice -b ../../benches/checks/loop_load.sp > run.log 2>&1
 	@grep -E '_pf(_phi[12])? = ' build/loop_load/run.log
+
+# the CM loop in static PHI1 at tt and 27 C and code CODE: the CMFB device's gm,
+# the sense capacitor, the share k of an output step at CMC and the loads, for
+# the hand check of the time constant that cmfb_step fits after its kick
+cm-loop:
+	@rm -rf build/cm_loop && mkdir -p build/cm_loop
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/cm_loop/.spiceinit
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/cm_loop/models.spice
+	printf '.temp 27\n.param code=%s\n' $(CODE) > build/cm_loop/setup.spice
+	cat netlist/*.spice > build/cm_loop/cells.spice
+	cd build/cm_loop && ngspice -b ../../benches/checks/cm_loop.sp > run.log 2>&1
+	@grep -E '^[a-z_]+ = ' build/cm_loop/run.log
+
+# ota_cm at tt and 27 C over 60 cycles instead of 4, on the schematic, for the
+# comparison of the 4-cycle extrapolation with the settled output CM error;
+# the first 4 cycles of this run are those of a 4-cycle run
+cm-long:
+	@rm -rf build/cm_long && mkdir -p build/cm_long
+	(cat $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit; echo "set num_threads=1") > build/cm_long/.spiceinit
+	cat netlist/*.spice > build/cm_long/cells.spice
+	(echo "ota_cm over 60 cycles at tt and 27 C"; \
+	 echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	 echo ".option klu"; echo ".temp 27"; echo ".param vdd=1.8"; echo ".include cells.spice"; \
+	 sed -e '1d' -e 's/^\.param cycles = 4$$/.param cycles = 60/' -e 's|$$ROOT|$(CURDIR)|g' benches/ota_cm.sp) > build/cm_long/run.sp
+	grep -q '^\.param cycles = 60$$' build/cm_long/run.sp
+	cd build/cm_long && ngspice -b run.sp > run.log 2>&1
+	@python3 -c "import sys; sys.path.insert(0, 'scripts'); import cm_extrapolate as c; \
+	  v = c.read_values(open('build/cm_long/run.log').read()); \
+	  last = v[39:59]; \
+	  print('cycles 2 to 4 extrapolate to %.4f mV' % c.fixed_point(v[:4])[0]); \
+	  print('cycles 40 to 59 read %.4f to %.4f mV, mean %.4f mV; cycle 60 reads %.4f mV' % (min(last), max(last), sum(last) / len(last), v[59]))"
 
 clean:
 	rm -rf build target
