@@ -7,8 +7,8 @@ fixed share of the error (0.8 with C_r = C_s / 4) after every cycle.
 RUN_LOG, $SIGNOFF_DIR/run.log by default, holds one line a cycle,
 "cm_end_of_phi2: cycle N VALUE mV", for cycles 1 to N. Prints cm_error_mv,
 with the last value and the ratio of the last two steps. A missing or
-unreadable value, fewer than three cycles or three values that do not
-converge geometrically is an error (exit 1)."""
+unreadable value, fewer than three cycles or steps over 0.1 mV whose ratio
+is beyond +/-0.95 is an error (exit 1)."""
 
 import os
 import re
@@ -17,10 +17,11 @@ import sys
 LINE = re.compile(r"^cm_end_of_phi2:(.*)$")
 FIELDS = re.compile(r"^\s*cycle\s+(\d+)\s+(\S+)\s+mV\s*$")
 
-# below this step the sequence counts as settled and its last value stands:
-# the transient's own scatter is about 0.03 mV a cycle (60 cycles of ota_cm
-# at tt and 27 C), which makes the ratio of smaller steps meaningless, and
-# with the refresh's 0.8 a step of 0.1 mV leaves at most 0.4 mV to come
+# steps whose ratio is no geometric one count as settled under this size,
+# and the last value stands: the transient's own scatter is about 0.03 mV a
+# cycle (60 cycles of ota_cm at tt and 27 C), which can swing the ratio of
+# such steps, and with the refresh's 0.8 a step of 0.1 mV leaves at most
+# 0.4 mV to come
 SETTLED_MV = 0.1
 
 # a step ratio nearer to 1 than this is taken as no convergence
@@ -58,15 +59,12 @@ def fixed_point(values):
     """Aitken's fixed point of the last three values, and the step ratio."""
     x0, x1, x2 = values[-3:]
     d1, d2 = x1 - x0, x2 - x1
+    ratio = d2 / d1 if d1 else float("inf")
+    if abs(ratio) <= LARGEST_RATIO:
+        return x2 + d2 * ratio / (1 - ratio), ratio
     if abs(d1) <= SETTLED_MV and abs(d2) <= SETTLED_MV:
         return x2, 0.0
-    if d1 == 0:
-        raise ValueError(f"the steps {d1:g} and {d2:g} mV do not converge")
-    ratio = d2 / d1
-    if abs(ratio) > LARGEST_RATIO:
-        raise ValueError(f"the steps {d1:g} and {d2:g} mV (ratio {ratio:.3f}) do not converge")
-    return x2 + d2 * ratio / (1 - ratio), ratio
-
+    raise ValueError(f"the steps {d1:g} and {d2:g} mV do not converge")
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")

@@ -62,18 +62,22 @@ class FixedPoint(unittest.TestCase):
         with self.assertRaises(ValueError):
             cm_extrapolate.fixed_point(geometric(1.0, 5.0, 0.96))
 
-    def test_a_settled_sequence_gives_its_last_value(self):
-        # steps under 0.1 mV in any ratio, as the transient's scatter gives
-        values = [5.33, 5.18, 5.106, 5.017]
-        self.assertEqual(cm_extrapolate.fixed_point(values), (5.017, 0.0))
+    def test_small_steps_without_a_geometric_ratio_give_the_last_value(self):
+        # the transient's scatter swings the ratio of steps under 0.1 mV
+        self.assertEqual(cm_extrapolate.fixed_point([5.33, 5.18, 5.106, 5.017]), (5.017, 0.0))
         self.assertEqual(cm_extrapolate.fixed_point([2.0, 2.099, 2.0]), (2.0, 0.0))
+        self.assertEqual(cm_extrapolate.fixed_point([2.0, 2.0, 2.0]), (2.0, 0.0))
 
-    def test_steps_just_over_the_settled_size_are_extrapolated_or_fail(self):
-        error, ratio = cm_extrapolate.fixed_point([2.0, 2.12, 2.216])
-        self.assertAlmostEqual(ratio, 0.8, places=6)
-        self.assertAlmostEqual(error, 2.6, places=6)
+    def test_small_steps_with_a_geometric_ratio_are_still_extrapolated(self):
+        error, ratio = cm_extrapolate.fixed_point([4.4085, 4.34284, 4.290312])
+        self.assertAlmostEqual(ratio, 0.8, places=4)
+        self.assertAlmostEqual(error, 4.08018, places=4)
+
+    def test_steps_just_over_the_settled_size_fail_without_a_geometric_ratio(self):
         with self.assertRaises(ValueError):
             cm_extrapolate.fixed_point([2.0, 2.101, 2.0])
+        with self.assertRaises(ValueError):
+            cm_extrapolate.fixed_point([5.33, 5.18, 5.079, 4.958])
 
 class ReadValues(unittest.TestCase):
     def test_the_values_come_in_cycle_order(self):
