@@ -1,22 +1,9 @@
 ota and dac_core in the DAC loop: the CMFB's step test, a code 0 to 14 step and a CM charge kick in PHI1
-* The OTA drives dac_core, which carries the external load of 1 pF a side in
-* kit MiM capacitors, clocked at 2.8224 MHz with 2 ns between the phases. The
-* run starts in PHI1 of cycle 0 at code 0 from a computed state: the outputs
-* at code 0's -0.7 V about VCMO, each virtual ground at VCMI and CMC at the
-* OTA's VBN, held by controlled sources in the operating point alone. D goes
-* from code 0 to code 14 in the middle of PHI2 of cycle 0, so cycle 1 samples
-* code 14 and PHI2 of cycles 1 to 4 makes four transfers. In PHI1 of cycle 5,
-* 60 ns after it starts, 100 fC goes into each virtual ground in 1.1 ns, and
-* the run ends 70 ns after that. A replica OTA on its own supply takes the
-* trim search at 27 C, bisecting the codes, and the DUT takes the code it
-* finds.
-*
-* excursion_mv is the output CM's largest distance from VCMO where the
-* phases end (0.5 ns before PHI1 or PHI2 falls), from the end of PHI1 in
-* cycle 1 to the end of PHI2 in cycle 4: the common mode that the CMFB holds
-* through the step. edge_peak_mv is the largest distance at any instant of
-* that window, which the switches' charge at every phase edge sets for a
-* few nanoseconds, faster than the CM loop can act.
+* The OTA drives dac_core with 1 pF of MiM load a side. The run starts in
+* PHI1 of cycle 0 at code 0 from a computed state, held by controlled
+* sources in the operating point alone. D steps to code 14 in PHI2 of cycle
+* 0, and 100 fC goes into each virtual ground 60 ns into PHI1 of cycle 5.
+* The replica bisects its trim code at 27 C.
 xdut VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VGP VGN OUTP OUTN CMC PHI1 PHI2 VCMO ota
 xcore VDD VSS VREFP VREFN PHI1 PHI2 D D D D D D D D D D D D D D
 + OUTP OUTN VGP VGN VCMI dac_core
@@ -88,33 +75,37 @@ meas tran guard_in find cm_in at=351.2084n
 meas tran guard_cm find cm_out at=351.2084n
 meas tran guard_cmc find v(CMC) at=351.2084n
 let guard_balance = guard_in - guard_cm
-echo "guard at -0.7 V: output CM $&guard_cm from VCMO, CMC $&guard_cmc, differential $&guard_diff, input CM $&guard_in from VCMI"
+meas tran guard_outp find v(OUTP) at=351.2084n
+meas tran guard_outn find v(OUTN) at=351.2084n
+meas tran guard_vgp find v(VGP) at=351.2084n
+meas tran guard_vgn find v(VGN) at=351.2084n
+echo "guard at -0.7 V: OUTP $&guard_outp OUTN $&guard_outn VGP $&guard_vgp VGN $&guard_vgn CMC $&guard_cmc"
+echo "guard: output CM $&guard_cm from VCMO, differential $&guard_diff, input CM $&guard_in from VCMI"
 if abs(guard_diff + 0.7) > 0.01 | abs(guard_balance) > 0.02
   echo "Error: operating point off: differential $&guard_diff, input CM $&guard_in from VCMI against an output CM error of $&guard_cm"
 end
 
-* the step: the output CM from VCMO where the phases end, from PHI1 of
-* cycle 1 to PHI2 of cycle 4
-let excursion = 0
+* the step at every instant
+meas tran step_high max cm_out from=528.3618n to=1768.442n
+meas tran step_low min cm_out from=528.3618n to=1768.442n
+meas tran step_diff find diff at=1768.442n
+let excursion = 1000 * max(abs(step_high), abs(step_low))
+echo "step: differential $&step_diff V at the end of PHI2 in cycle 4"
+echo "excursion_mv = $&excursion"
+
+* the step where the phases end, 0.5 ns before PHI1 or PHI2 falls
+let phase_end_peak = 0
 let phase_end = 0
 while phase_end < 8
   let half = floor(phase_end / 2)
   let t_end = (1 + half) * 354.3084e-9 + 174.0534e-9 + (phase_end - 2 * half) * 177.155e-9
   meas tran cm_end find cm_out at=$&t_end
   let cm_end_mv = 1000 * cm_end
-  let excursion = max(excursion, abs(cm_end_mv))
+  let phase_end_peak = max(phase_end_peak, abs(cm_end_mv))
   echo "step_phase_end: $&t_end s $&cm_end_mv mV"
   let phase_end = phase_end + 1
 end
-meas tran step_diff find diff at=1768.442n
-echo "step: differential $&step_diff V at the end of PHI2 in cycle 4"
-echo "excursion_mv = $&excursion"
-
-* the same window at every instant
-meas tran step_high max cm_out from=528.3618n to=1768.442n
-meas tran step_low min cm_out from=528.3618n to=1768.442n
-let edge_peak = 1000 * max(abs(step_high), abs(step_low))
-echo "edge_peak_mv = $&edge_peak"
+echo "phase_end_mv = $&phase_end_peak"
 
 * the kick, ending at 1832.642 ns: the output CM against its value 0.5 ns
 * before the kick starts, at 5, 10, 15 and 50 ns after its end
@@ -134,10 +125,13 @@ echo "kick: peak $&kick_peak mV; after 5, 10, 15 ns: $&dev_5 $&dev_10 $&dev_15 m
 let kick = abs(dev_50)
 echo "kick_mv = $&kick"
 
-* the CM time constant from 5 to 15 ns, where the deviation decays
-if dev_5 * dev_15 > 0 & abs(dev_5) > abs(dev_15)
+* the CM time constant from 5 to 15 ns, and from each half to show one
+* exponential
+if dev_5 * dev_10 > 0 & dev_10 * dev_15 > 0 & abs(dev_5) > abs(dev_10) & abs(dev_10) > abs(dev_15)
   let tau_ns = 10 / ln(dev_5 / dev_15)
-  echo "kick_fit: time constant $&tau_ns ns from 5 to 15 ns"
+  let tau_first_ns = 5 / ln(dev_5 / dev_10)
+  let tau_second_ns = 5 / ln(dev_10 / dev_15)
+  echo "kick_fit: time constant $&tau_ns ns from 5 to 15 ns, $&tau_first_ns and $&tau_second_ns ns in each half"
 else
   echo "kick_fit: no decay from 5 to 15 ns"
 end

@@ -1,15 +1,9 @@
 ota and dac_core in the DAC loop: output common mode and VCMI droop over clock cycles of a DWA pattern
-* The OTA drives dac_core, which carries the external load of 1 pF a side in
-* kit MiM capacitors, clocked at 2.8224 MHz with 2 ns between the phases and
-* a DWA pattern at code 5 (benches/dwa_code5.inc). The run starts in PHI1 from
-* a computed state: each output at code 5's value about VCMO, each virtual
-* ground at VCMI and CMC at the OTA's VBN, held by controlled sources in the
-* operating point alone. A replica OTA on its own supply takes the trim
-* search at 27 C, bisecting the codes, and the DUT takes the code it finds.
-* The output CM less VCMO is printed at the end of PHI2 of every cycle, and
-* scripts/cm_extrapolate.py takes the fixed point of the last three. The
-* run's length is the parameter cycles (4 in the sign-off).
-
+* The OTA drives dac_core with 1 pF of MiM load a side, clocked with a DWA
+* pattern at code 5 from a computed state that controlled sources hold in
+* the operating point alone. The replica bisects its trim code at 27 C.
+* scripts/cm_extrapolate.py takes the fixed point of the last three
+* end-of-PHI2 values.
 .param cycles = 4
 
 xdut VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 VGP VGN OUTP OUTN CMC PHI1 PHI2 VCMO ota
@@ -101,7 +95,9 @@ meas tran guard_in find cm_in at=$&t_last
 meas tran guard_outp find v(OUTP) at=$&t_last
 meas tran guard_outn find v(OUTN) at=$&t_last
 meas tran guard_cmc find v(CMC) at=$&t_last
-echo "guard at -0.2 V: OUTP $&guard_outp OUTN $&guard_outn CMC $&guard_cmc, differential $&guard_diff, input CM $&guard_in from VCMI"
+meas tran guard_vgp find v(VGP) at=$&t_last
+meas tran guard_vgn find v(VGN) at=$&t_last
+echo "guard at -0.2 V: OUTP $&guard_outp OUTN $&guard_outn VGP $&guard_vgp VGN $&guard_vgn CMC $&guard_cmc, differential $&guard_diff, input CM $&guard_in from VCMI"
 meas tran guard_cm find cm_out at=$&t_last
 let guard_balance = guard_in - guard_cm
 echo "guard: input CM less VCMI less the output CM error $&guard_balance"
@@ -114,11 +110,11 @@ if abs(guard_diff + 0.2) > 0.01 | abs(guard_balance) > 0.02
   echo "Error: operating point off: differential $&guard_diff, input CM $&guard_in from VCMI against an output CM error of $&guard_cm"
 end
 
-* VCMI in PHI1 of the last cycle against its value in the operating point
-* (PHI1, no charge moving): the largest deviation, and the one left 0.5 ns
-* before PHI1 falls, when the units' charge is taken
-let t_from = ($cycles - 1) * 354.3084e-9
-let t_to = t_from + 174.0534e-9
+* VCMI in PHI1 of the last cycle against its operating point, from 0.5 ns
+* before PHI1 rises; the divider recovers over about 1 us, so the figure
+* still grows from cycle to cycle
+let t_from = ($cycles - 1) * 354.3084e-9 - 0.5e-9
+let t_to = t_from + 174.5534e-9
 meas tran vcmi_high max v(VCMI) from=$&t_from to=$&t_to
 meas tran vcmi_low min v(VCMI) from=$&t_from to=$&t_to
 meas tran vcmi_end find v(VCMI) at=$&t_to

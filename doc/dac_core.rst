@@ -315,12 +315,16 @@ schematic.
 schematic's figure.
 
 ``driver_edge`` gives the slowest 10 to 90 % edge of any switch gate as
-0.21 to 0.24 ns (the worst at ff and 125 C) against 2 ns, and
-``driver_nonoverlap`` gives 1.96 to 1.99 ns between the last switch of one
+0.25 to 0.32 ns (the worst at ss and 27 C) against 2 ns, and
+``driver_nonoverlap`` gives 1.95 to 1.99 ns between the last switch of one
 phase reaching 10 % of its swing and the first of the next leaving it, with
-2 ns between the phases at the ports (0.3 ns ramps). The phase buffers
-therefore keep nearly all of the non-overlap, against the 1.5 ns that
-``driver_nonoverlap`` asks. The figures are on the schematic, without the
+2 ns between the phases at the ports (0.3 ns ramps), in the ``.ci/run`` of
+7390e4e. Before P2 and P2B were cross-coupled and the VREFN switch widened,
+the edges were 0.21 to 0.24 ns: each cross-coupled inverter is as strong as
+P2's buffer and holds its output until the other phase moves, which slows
+the edges and draws a short current through both at every PHI2 edge, not
+yet measured (it comes with ``dac_supply``). The phase buffers keep nearly
+all of the non-overlap, against the 1.5 ns that ``driver_nonoverlap`` asks. The figures are on the schematic, without the
 wiring that the tile plan adds. The bench steps at 0.1 ns, and the review's
 rerun at a 10 ps step (ss, -40 C) moved the breaks by about 20 ps.
 

@@ -133,8 +133,14 @@ Findings
        deviation 50 ns after a 100 fC CM charge kick in PHI1 must stay within
        20 mV. The planted fault ``cmfb_sense_open`` has one patch that opens
        one capacitor and one that opens both.
-     - The own CMFB step test, which the planted fault names as its catcher.
-       Not built yet, because the OTA is not built yet.
+     - Built on the schematic as ``cmfb_step`` (the OTA's note, section
+       CMFB). ``cmfb_kick_recovery`` is met at the nine points (at most
+       0.41 mV) and ``cmfb_step_excursion`` is unmet (up to 34.5 mV at ff
+       and 125 C, from the switches' charge after each PHI2 edge). The CM
+       where the phases end (``cmfb_step_phase_end``, at most 12.5 mV)
+       catches ``cmfb_sense_open`` at 198 to 216 mV, and
+       ``cmfb_kick_recovery`` catches ``cmfb_sense_open_both`` at 68 to
+       88 mV, in the faults check of the ``.ci/run`` of 7390e4e.
    * - DR7
      - ``cm_error`` is a 3-sigma figure about the mean, so it cannot see a
        systematic offset. The settled CM error contains terms that loop gain
@@ -146,11 +152,13 @@ Findings
      - Stretch row ``cm_error_nominal`` without mismatch, a transient of at
        least 30 cycles, VBN from a replica of the CMFB device and C_r sized
        for under 5 mV of injection error.
-     - ``ota_cm`` at nominal and over 40 samples, giving the rows
-       ``cm_error_nominal`` and ``cm_error``. Not built yet. The VBN replica
-       (``ota_cmfb_replica``, at the current density of M3c) is built, and
-       ``make ota-op`` puts CMC within -5 to +9 mV of VBN at codes 4 and 15
-       over the corners and temperatures on the schematic.
+     - Built on the schematic as ``ota_cm``, 4 cycles from a computed state
+       with Aitken's fixed point of the last three, 0.05 mV from a 60-cycle
+       run (``make cm-long``). ``cm_error_nominal`` is -3.5 to 10.2 mV. The
+       injection term is 0.05 mV against a hand bound of 3.0 mV. ``cm_error``
+       misses at 3 sigma (-17.9 to 26.7 mV over 40 samples), because the
+       mismatch offset of CMC from VBN (sigma 7.4 mV) is not divided by
+       loop gain. Both rows are stretch rows.
    * - DR8
      - The extracted netlist gives each MiM unit only its w and l, and the
        kit's mismatch exists only when ngspice evaluates the model under the
@@ -323,8 +331,11 @@ below.
        replica finds 4, 7 and 2 at tt, ss and ff, as ``ota_ac`` does (stretch
        rows ``loop_trim_code`` and ``ota_trim_code``, sign-off run of
        4a903e0), and ``tests/python/test_ota_loop.py`` holds the replica's
-       search to ``ota_ac``'s phase. ``ota_noise`` also finds those codes.
-       ``ota_cm`` is not built yet.
+       search to ``ota_ac``'s phase. ``ota_noise`` also finds those codes,
+       and so do the bisecting replicas of ``ota_cm`` and ``cmfb_step``
+       (stretch rows ``ota_cm_trim_code`` and ``cmfb_step_trim_code``, the
+       ``.ci/run`` of 7390e4e). No check compares the codes; the stretch rows
+       print them side by side.
    * - L6
      - ngspice's KLU solver refuses ``.noise``. It prints an error, makes no
        noise plot and exits with code 0, so the noise rows would get no
@@ -354,8 +365,10 @@ below.
        transient testbench, each from a computed ``.ic``, with ``ota_cm``
        reading its CM error by Aitken's extrapolation.
      - Partly built. KLU cuts the sign-off as it stands (README, section
-       Sign-off). The transient testbenches and their cycle budget come with
-       ``ota_cm``, ``cmfb_step`` and the stage.
+       Sign-off). ``ota_cm`` runs 4 cycles and ``cmfb_step`` 5.4, each at
+       about 6.8 CPU s a cycle rather than 2.3, and every replica bisects its
+       code. The ``.ci/run`` of 7390e4e took 92.3 CPU minutes, so the stage's
+       testbenches do not fit until a cycle costs less.
    * - L8
      - The -40 C stand-in for the resistor temperature coefficients replaced
        R_s alone and left the VCMI divider at its 27 C value.
@@ -368,7 +381,9 @@ below.
      - minor
      - The deviation at 5, 10 and 15 ns gives a fitted time constant, which
        is compared with the hand figure.
-     - Not built yet. It comes with ``cmfb_step``.
+     - Built. ``cmfb_step`` fits 8.07 ns at tt and 27 C against 9.96 ns from
+       ``make cm-loop`` (C_held, k, C_s and gm_c) and 9.04 ns from the free
+       loop's admittance (the OTA's note, section CMFB).
    * - L10
      - An operating-point guard that held the differential output within
        10 mV of zero voided every testbench at a full-scale code.
@@ -379,8 +394,9 @@ below.
        (``tests/python/test_ota_ac.py``), and in ``benches/loop_probe.inc``,
        which ``ota_loop`` holds at the zero of code 7
        (``tests/python/test_loop_probe.py`` puts each term just past and
-       just inside its bound). ``cmfb_step`` and ``dac_step`` are not built
-       yet.
+       just inside its bound). ``cmfb_step`` holds -0.7 V at code 0 and
+       ``ota_cm`` -0.2 V at code 5 (``tests/python/test_cm_benches.py``).
+       ``dac_step`` is not built yet.
 
 Review of dac_caparray
 ----------------------
@@ -1135,3 +1151,89 @@ branches, the array area of 0.022 mm2 and the transient cost of 2.3 s per
 clock cycle for a 3,600-node deck also gave none. The built array measures
 0.0252 mm2 with its side channels (figure ``dac_caparray.area_um2`` of
 ``signoff run signoff/dac.toml``).
+
+Review of the CM testbenches
+----------------------------
+
+One fresh reviewer read the change from d906414 to 7390e4e against the
+issue, the architecture's sections CMFB, Budgets and Verification and the
+items DR6, DR7, L5, L7, L9 and L10, with a draft of the OTA's CMFB section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Identifier
+     - Finding
+     - Severity
+     - State
+   * - C1
+     - The binding row ``cmfb_step_excursion`` read the output CM only where
+       the phases end, which is nearly the static CM error, while the
+       requirement asks for the peak during the step. The peak at any
+       instant stood in a stretch row, unmet at four points.
+     - serious
+     - Fixed. ``cmfb_step_excursion`` takes the peak at any instant and is
+       unmet in the pending list with its best figure and three recorded
+       attempts. The phase-end reading is the own row
+       ``cmfb_step_phase_end``, which catches ``cmfb_sense_open``.
+   * - C2
+     - Steps under 0.1 mV gave the last value, not the fixed point, so the
+       tt figure was 4.34 mV against 4.06 mV settled, and a drift of
+       0.09 mV a cycle passed as settled.
+     - minor
+     - Fixed in e114ab3 for the first part. Aitken's fixed point is taken
+       wherever the step ratio is within 0.95. The drift still passes, as
+       the expected failure in ``tests/python/test_cm_extrapolate.py`` and
+       the pending row ``miss:cm_extrapolate_drift`` list.
+   * - C3
+     - ``ota_cm`` runs 4 cycles, not the budget's 10, and ``vcmi_droop``
+       still grows with the run's length.
+     - minor
+     - Kept at 4 cycles for the CPU budget, with the 60-cycle comparison
+       and the 4-to-6 cycle comparison in the OTA's note. The note says
+       that the droop grows (1.79 mV at 4 cycles, 1.97 mV at 5).
+   * - C4
+     - A cycle costs about twice the plan's 2.3 s, so the stage's
+       testbenches will not fit the CPU budget.
+     - minor
+     - Open. The README gives 92.3 CPU minutes for the ``.ci/run`` of
+       7390e4e and L7 says that the stage's testbenches do not fit yet.
+   * - C5
+     - The ``dac_core`` note still gave the old gate edges, and the
+       cross-coupled inverters draw current at every PHI2 edge.
+     - minor
+     - Fixed in the note (0.25 to 0.32 ns). The current is not measured yet
+       and comes with ``dac_supply``.
+   * - C6
+     - The time constant came from the 5 and 15 ns readings only.
+     - note
+     - Fixed. ``cmfb_step`` also prints the time constant of each half.
+   * - C7
+     - ``cmfb_step`` did not print OUTP, OUTN, VGP and VGN at its guard, and
+       ``ota_cm`` left out VGP and VGN.
+     - note
+     - Fixed.
+   * - C8
+     - No row prints the trim code of ``cmfb_step``'s replica.
+     - note
+     - Fixed with the stretch row ``cmfb_step_trim_code``.
+   * - C9
+     - Testbenches began with long summaries, and the draft strung facts
+       with semicolons.
+     - minor
+     - Fixed in the testbench headers and the note.
+   * - C10
+     - DR6, DR7 and L9 still said that nothing was built, and the OTA's
+       note had no CMFB section.
+     - note
+     - Fixed.
+   * - C11
+     - The VCMI window began after the VCMI switch closed.
+     - note
+     - Fixed. It begins 0.5 ns before PHI1 rises.
+
+The review found no failing case in the phase sources, the kick, the read
+instants, the initial states, the guards' values, the hand figure's
+arithmetic, the trim bisection and its tests, the fault patches or the
+pending edits.

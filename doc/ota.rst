@@ -319,6 +319,299 @@ R_down = ((gm5 + gmb5) / gds5) x (ro1 || ro3 || ro3c) = 8.29 MOhm and
 R_up = ((gm7 + gmb7) / gds7) x ro9 = 21.6 MOhm, so R_out = 6.00 MOhm and
 gm1 R_out = 71.5 dB, against 71.58 dB from ``ota_ac`` at zero output.
 
+CMFB
+----
+
+The CMFB is the switched-capacitor form of the TUMBL architecture (section
+CMFB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Part
+     - Cell
+     - Size
+   * - C_s, one a side
+     - ota_sense_cap
+     - four MiM units of 7.6 um, 480.5 fF at tt (``make cm-loop``)
+   * - C_r, one a side
+     - ota_refresh_cap
+     - one MiM unit, C_s / 4, 120 fF
+   * - M3c, M4c
+     - ota_cmfb_pair
+     - 4 x 3.5 / 2 um each, an eighth of the sink current, 183.9 uS a side at
+       tt, 27 C and code 4
+   * - VBN replica
+     - ota_cmfb_replica and one bias leg
+     - the CMFB device at its current density
+   * - switches
+     - ota_nswitch, ota_pswitch
+     - 0.42 / 0.15 um, transmission gates to VCMO and the outputs, nfets to
+       VBN and CMC
+
+Two testbenches close the OTA around ``dac_core`` with 1 pF of MiM load a
+side, clocked at 2.8224 MHz with 2 ns between the phases. Each starts in
+PHI1 from a computed state (the outputs at the code's value about VCMO, each
+virtual ground at VCMI, CMC at the OTA's VBN), which controlled sources hold
+in the operating point alone. A replica OTA on its own supply bisects the
+trim code at 27 C and finds ``ota_ac``'s codes (4, 7 and 2 at tt, ss and
+ff). The transients take at most 20 ns a step, with breakpoints at every
+instant that they read.
+
+``ota_cm`` runs 4 cycles of a DWA pattern at code 5 (``benches/dwa_code5.inc``,
+written by ``scripts/dwa_pattern.py``) and prints the output CM less VCMO
+0.5 ns before each PHI2 falls. ``scripts/cm_extrapolate.py`` reports
+``cm_error_mv`` as the fixed point of the last three values (Aitken's
+extrapolation) when their step ratio lies within +/-0.95. Steps under
+0.1 mV with another ratio count as settled and give the last value, and
+anything else fails the run. The same run prints CMC less VBN at the end of
+the last PHI2 and VCMI's deviation from its operating point in PHI1 of the
+last cycle (``vcmi_droop_mv`` at the end of PHI1, and the largest). The
+divider recovers over about 1 us, so the droop still grows from cycle to
+cycle (1.79 mV after 4 cycles and 1.97 mV after 5 at tt and 27 C).
+
+``cmfb_step`` starts at code 0, steps to code 14 for the four transfers of
+cycles 1 to 4 and puts 100 fC into each virtual ground 60 ns into PHI1 of
+cycle 5. It prints the output CM's largest distance from VCMO over those
+transfers at every instant (``excursion_mv``) and where the phases end,
+0.5 ns before PHI1 or PHI2 falls (``phase_end_mv``). After the kick it
+prints the CM's deviation from its value before the kick 50 ns later
+(``kick_mv``), the peak, and time constants from the deviations at 5, 10
+and 15 ns.
+
+Both guards hold the differential output at the code's value within 10 mV
+and the virtual grounds' CM within 20 mV of VCMI plus the output CM error,
+where the top plates' charge balance puts it. Each cycle the top plates
+bring C_u (VCMI - 0.9 V) from PHI1 and take C_u (VG - OUT) in PHI2. The
+output CM itself is what the rows judge.
+
+Error budget
+~~~~~~~~~~~~
+
+The refresh sets the voltage on C_s to VCMO - VBN, so the settled output CM
+error is CMC - VBN plus q / (2 C_r) for a charge q that the switches leave
+on CMC each cycle. Loop gain divides neither term.
+
+.. list-table:: Terms of the output CM error at tt, 27 C and code 5
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term
+     - Expected
+     - Measured
+   * - CMC - VBN
+     - -5 to +9 mV over the corners (``make ota-op``, static)
+     - 4.06 mV at the end of the fourth PHI2
+   * - q / (2 C_r)
+     - at most 3.0 mV by hand: half the channel of 0.42 / 0.15 um at 0.67 V
+       of overdrive (0.17 fC) and 0.19 fC of overlap for each of the two
+       CMC switches, 0.72 fC over 2 x 120 fF
+     - 0.05 mV, the rest of ``cm_error_mv`` (4.11 mV), because a switch
+       gives back nearly the charge that it drew when it closed
+   * - mismatch, 40 samples at tt
+     - 
+     - sigma 7.4 mV, nearly all of it in CMC - VBN
+
+The injection bound is under the 5 mV that the architecture gives C_r. The
+mismatch term is not. A current error between the sinks and the top
+sources moves CMC by that error over the gm of the CMFB devices, which carry
+an eighth of the sink current, and ``cm_error`` misses its 20 mV.
+
+Figures
+~~~~~~~
+
+The figures are from the ``.ci/run`` of 7390e4e on a clean clone, on the
+schematic of ``ota`` and ``dac_core``. The CM errors are its ``ota_cm`` runs
+read again by the extrapolation of e114ab3. The row that 7390e4e called
+``cmfb_edge_peak`` is ``cmfb_step_excursion`` now, and its
+``cmfb_step_excursion`` is ``cmfb_step_phase_end``, with the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 38 24
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``cm_error_nominal`` (stretch)
+     - -3.48 to 10.17 mV, the largest at ss and -40 C
+     - +/-20 mV
+   * - ``cm_error`` (stretch, 40 samples at tt)
+     - mean 4.42 mV, sigma 7.43 mV, 3 sigma bounds -17.86 and 26.70 mV
+     - +/-20 mV
+   * - ``vcmi_droop`` (stretch)
+     - 1.41 to 2.02 mV; the largest deviation in PHI1 4.2 to 32.5 mV
+     - none
+   * - ``cmfb_step_excursion``
+     - 13.40 to 34.51 mV, over 20 mV at four points
+     - 20 mV
+   * - ``cmfb_step_phase_end``
+     - 0.95 to 12.47 mV
+     - 20 mV
+   * - ``cmfb_kick_recovery``
+     - 0.020 to 0.410 mV
+     - 20 mV
+
+.. list-table:: cmfb_step at each corner, the same run
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - excursion (mV)
+     - at phase ends (mV)
+     - kick peak (mV)
+     - after 50 ns (mV)
+     - tau, 5 to 15 ns (ns)
+     - trim code
+   * - tt, -40 C
+     - 15.54
+     - 8.83
+     - 74.7
+     - 0.164
+     - 6.94
+     - 4
+   * - tt, 27 C
+     - 13.40
+     - 5.27
+     - 75.6
+     - 0.151
+     - 8.07
+     - 4
+   * - tt, 125 C
+     - 25.47
+     - 1.27
+     - 76.4
+     - 0.282
+     - 9.86
+     - 4
+   * - ss, -40 C
+     - 23.05
+     - 8.21
+     - 67.7
+     - 0.062
+     - 7.06
+     - 7
+   * - ss, 27 C
+     - 19.53
+     - 0.95
+     - 68.6
+     - 0.020
+     - 8.24
+     - 7
+   * - ss, 125 C
+     - 20.82
+     - 4.56
+     - 69.4
+     - 0.385
+     - 10.03
+     - 7
+   * - ff, -40 C
+     - 16.46
+     - 12.47
+     - 82.7
+     - 0.386
+     - 6.69
+     - 2
+   * - ff, 27 C
+     - 19.12
+     - 9.50
+     - 83.7
+     - 0.410
+     - 7.80
+     - 2
+   * - ff, 125 C
+     - 34.51
+     - 6.06
+     - 84.6
+     - 0.082
+     - 9.54
+     - 2
+
+At the phase ends the output CM stays within 12.5 mV through the step,
+which is mostly its static error. In between, for a few nanoseconds after
+each PHI2 edge, the switches' charge moves it by up to 34.5 mV (negative
+at ff and 125 C), faster than the CM loop acts, and ``cmfb_step_excursion``
+is unmet. The charge comes from the floating unit heads, the OUT gates and
+the VG switches. Three versions of ``dac_core`` were run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Version
+     - Largest excursion
+   * - as drawn before this change
+     - 33.7 mV at tt and 27 C, the only point run
+   * - P2 and P2B cross-coupled
+     - 33.8 mV at ss and -40 C (13.3 mV at tt and 27 C)
+   * - and the VREFN switch as wide as the VREFP switch
+     - 34.5 mV at ff and 125 C (23.1 mV at ss and -40 C)
+
+Scratch runs at ss and -40 C on the last version gave 21.0 mV with a
+half-size compensating nfet on each VG driven by P2B, 19.4 mV with six
+pfet fingers in each OUT gate instead of four and 32.3 mV with two. The
+row stays in the pending list until the stage's tile plan gives the
+switches designed phases (an early top-plate phase and compensation on
+VG), since sizing alone trades one corner against another.
+
+The settled CM error over 60 cycles (``make cm-long``, tt and 27 C, the
+kit's combined models outside the sign-off) reads 4.043 to 4.071 mV over
+cycles 40 to 59, with a mean of 4.058 mV. Cycles 2 to 4 of the same run
+extrapolate to 4.106 mV, 0.05 mV away. Its last cycle reads 3.928 mV, which
+is left out because it was not explained. Over the 49 runs of a
+``signoff sim`` of ``ota_cm`` at 6 cycles during this change, the fixed
+points of cycles 2 to 4 and of cycles 4 to 6 differed by at most 0.13 mV,
+and those of cycles 1 to 3 by up to 1.45 mV, so the sign-off runs 4 cycles
+instead of the 10 that the budget allows.
+
+Second check of the CM loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make cm-loop`` holds the OTA and ``dac_core`` in static PHI1 at code 7 and
+trim code 4 (tt, 27 C) with both loops closed at DC, and drives a CM current
+into both outputs at 20 MHz, near 1 / (2 pi tau). It gives gm_c = 183.9 uS
+a side, C_s = 480.5 fF, k = 0.7468 (the share of an output CM step that
+reaches CMC) and C_held = 1.727 pF at each output with CMC held. The hand
+figure is then
+
+   tau = (C_held - k C_s) / (k gm_c) = 1.368 pF / 137.3 uS = 9.96 ns.
+
+The same AC run with CMC free gives the loop's admittance, 133.5 uS and
+1.207 pF, or 9.04 ns. ``cmfb_step`` fits 8.07 ns at tt and 27 C from the
+kick (39.49, 20.93 and 11.44 mV at 5, 10 and 15 ns), 19 % under the hand
+figure, where a factor of 2 would show. The kick's peak by hand, 100 fC
+over 1.368 pF, is 73.1 mV against 75.6 mV. Below a few MHz the free loop's
+apparent capacitance falls (0.68 pF at 1 MHz), a slower CM path that these
+figures leave out.
+
+Faults
+~~~~~~
+
+Each fault is a patch of ``cells/ota.toml`` that the sign-off applies to a
+copy. The figures are from the faults check of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Fault
+     - at phase ends (mV)
+     - after 50 ns (mV)
+     - caught by
+   * - ``cmfb_sense_open`` (C_s of the P side left out)
+     - 198.0 to 215.6
+     - 0.45 to 1.29
+     - ``cmfb_step_phase_end``
+   * - ``cmfb_sense_open_both``
+     - 24.4 to 71.3
+     - 68.5 to 87.7
+     - ``cmfb_kick_recovery``
+
+With one C_s, CMC sees OUTN alone in PHI1, so a differential step moves the
+CM by about half of OUTN's move, while the kick still decays at about half
+the loop gain. With neither, CMC floats in PHI1 and the kick stays.
+
 Changes from the architecture
 ----------------------------
 
@@ -344,6 +637,14 @@ Changes from the architecture
    * - C_s 480 fF and C_r 120 fF instead of about 200 and 50 fF
      - The MiM primitive's smallest unit is 7.6 um, which its two met5
        straps need, and C_r = C_s / 4 must be one whole unit.
+   * - ``ota_cm`` runs 4 cycles instead of 10
+     - The 49 runs of ``ota_cm`` take about 28 of the 92.3 CPU minutes of the
+       ``.ci/run`` of 7390e4e at 4 cycles, and cycles 2 to 4 extrapolate to
+       within 0.05 mV of 60 cycles (section CMFB).
+   * - ``cmfb_step_phase_end`` beside ``cmfb_step_excursion``
+     - The excursion at any instant is unmet on the healthy design, so the
+       planted fault ``cmfb_sense_open`` is named against the CM at the
+       phase ends, which it moves by 198 to 216 mV (section CMFB).
    * - The CMC servo of every AC and noise testbench drives CMC through a
        1e12 H inductor instead of 1 TOhm
      - With 1 TOhm, the leakage of the CMFB switches into CMC set the
@@ -355,7 +656,8 @@ Testbenches
 Each testbench prints the operating point (OUTP, OUTN, VGP, VGN and CMC)
 and voids the run when the output CM is more than 20 mV from VCMO, the
 differential output more than 10 mV from the value held, or the input CM
-more than 20 mV from VCMI.
+more than 20 mV from VCMI. ``ota_cm`` and ``cmfb_step`` judge the output CM
+in their rows instead and hold the input CM as the section CMFB gives.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +675,14 @@ more than 20 mV from VCMI.
    * - ota_noise
      - ``input_noise_uvrms`` (stretch ``ota_input_noise``), the share of each
        instance
+   * - ota_cm
+     - ``cm_error_mv`` (stretch ``cm_error_nominal`` and ``cm_error``),
+       ``vcmi_droop_mv`` (stretch ``vcmi_droop``), ``trim_code`` (stretch
+       ``ota_cm_trim_code``)
+   * - cmfb_step
+     - ``excursion_mv`` (``cmfb_step_excursion``), ``phase_end_mv``
+       (``cmfb_step_phase_end``), ``kick_mv`` (``cmfb_kick_recovery``),
+       ``trim_code`` (stretch ``cmfb_step_trim_code``)
    * - make ota-op
      - one finger of each signal-path device at every corner and temperature,
        outside the sign-off
@@ -384,7 +694,7 @@ and is caught by the schematic item of ``ota_dc_gain``.
 Limits of this view
 -------------------
 
-The figures are those of the schematic. The extracted OTA, the loop with
-``dac_core``, the CM benches and the CMFB faults come with later cells.
+The figures are those of the schematic. The extracted OTA comes with its
+tile plan.
 ``noise_share.py`` groups devices by their instance under ``xdut``, which an
 extracted netlist will name differently.

@@ -73,6 +73,13 @@ class FixedPoint(unittest.TestCase):
         self.assertAlmostEqual(ratio, 0.8, places=4)
         self.assertAlmostEqual(error, 4.08018, places=4)
 
+    @unittest.expectedFailure
+    def test_a_steady_drift_under_0_1_mv_a_cycle_fails(self):
+        # listed as miss:cm_extrapolate_drift; a drift and the transient's
+        # scatter look alike in three values
+        with self.assertRaises(ValueError):
+            cm_extrapolate.fixed_point([5.0, 4.91, 4.82])
+
     def test_steps_just_over_the_settled_size_fail_without_a_geometric_ratio(self):
         with self.assertRaises(ValueError):
             cm_extrapolate.fixed_point([2.0, 2.101, 2.0])

@@ -2,7 +2,7 @@
 
 TUMBL compiles matched SKY130 layout from tiled unit cells. One TOML description of a cell gives its SPICE netlist, its GDS and its LEF abstract, through the Rust compiler `tumbl`. Its first product is the analog half of a 15-level third-order delta-sigma audio DAC: a fully differential DCT-SRC stage (`dac_stage`) at 2.8224 MHz with 14 MiM units per side driven by DWA, a folded-cascode OTA with switched-capacitor CMFB and a 4-bit bias trim.
 
-Twenty-nine primitive cells are built and pass the DRC, LVS, PEX and LEF checks of the sign-off: the MiM unit array `dac_caparray`, the series resistors and VCMI divider `dac_series_res`, the VCMI decoupling `dac_vcmi_decap`, the OTA's trim mirror `ota_trim_mirror`, the OTA's devices (`ota_input_pair`, `ota_sink_pair`, `ota_cmfb_pair`, the cascodes, sources, bias diodes and legs, switches and CMFB capacitors), the DAC unit's switches (`dac_vrefp_switch`, `dac_vrefn_switch` and the low-threshold transmission gate `dac_out_gate`), the top-plate switches `dac_top_switch` and the driver devices, each an ABBA pair, a single device, a transmission gate or a MiM array inside its guard rings. The OTA itself, `ota`, and the DAC core, `dac_core` (the array, resistors, switches and drivers), are built as schematics of those cells (composite descriptions without a tile plan). The OTA's gain, UGF and trim rows and the loop's phase margin are met on the schematic at every corner and temperature, and the OUT gate's on-resistance on its extracted layout. The sign-off as a whole is open. The layouts of the OTA and the DAC core and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
+Twenty-nine primitive cells are built and pass the DRC, LVS, PEX and LEF checks of the sign-off: the MiM unit array `dac_caparray`, the series resistors and VCMI divider `dac_series_res`, the VCMI decoupling `dac_vcmi_decap`, the OTA's trim mirror `ota_trim_mirror`, the OTA's devices (`ota_input_pair`, `ota_sink_pair`, `ota_cmfb_pair`, the cascodes, sources, bias diodes and legs, switches and CMFB capacitors), the DAC unit's switches (`dac_vrefp_switch`, `dac_vrefn_switch` and the low-threshold transmission gate `dac_out_gate`), the top-plate switches `dac_top_switch` and the driver devices, each an ABBA pair, a single device, a transmission gate or a MiM array inside its guard rings. The OTA itself, `ota`, and the DAC core, `dac_core` (the array, resistors, switches and drivers), are built as schematics of those cells (composite descriptions without a tile plan). The OTA's gain, UGF and trim rows, the loop's phase margin and the CMFB's step and kick rows are met on the schematic at every corner and temperature, and the OUT gate's on-resistance on its extracted layout. The sign-off as a whole is open. The layouts of the OTA and the DAC core and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
 
 ## Set-up
 
@@ -25,6 +25,8 @@ Other targets:
 | `make ota-op CODE=5` | one finger of each OTA signal-path device (current, gm, gds, VDS and vdsat) and the `ota_ac` load at a trim code, on the schematic, at every corner and temperature |
 | `make switch-op` | each switch cell's on-resistance at its own voltage, the leakage of dummies from a supply to a terminal and one OUT gate finger's conductance at 0.9 V, on the schematic, at every corner and temperature |
 | `make loop-load CODE=4` | the OTA's output capacitance in each phase, dac_core's load at OUTP with VG held and the MiM loads, at tt and 27 C, for the hand check of the loop's crossover |
+| `make cm-loop CODE=4` | the CM loop of the OTA with dac_core in static PHI1 at tt and 27 C: the CMFB device's gm, the sense capacitor, the share of an output CM step at CMC and the loads, for the hand check of the time constant that `cmfb_step` fits |
+| `make cm-long` | `ota_cm` over 60 cycles at tt and 27 C, with the extrapolation of its first 4 cycles beside the settled CM error |
 | `make lock` | copies the locked specification from the shared folder |
 
 ## Tools
@@ -50,7 +52,7 @@ Every simulation of the sign-off runs on ngspice's KLU solver (`[spice] options 
 | default solver | 60.9 | 16.4 | 601 s | 381 s |
 | KLU | 25.7 | 9.4 | 292 s | 269 s |
 
-Both ended SIGNOFF OPEN with the same checks passing and 9 of 9 faults caught. Of the 250 values in `spec/values.csv` and the 73 figures of `report.json`, 211 values and 71 figures are identical. The others are the trim mirror's step DNL (`trim_step_dnl` at 8 of 9 corner points and `trim_step_dnl_mismatch` in 30 of 40 samples), which move in the sixth significant digit, and the 3-sigma input offset of `pair_offset`, which moves in the seventh. The largest relative difference is 1.5e-5 (`trim_step_dnl` at tt and 125 C, 0.0200662 against 0.0200659). The DNL is a difference of nearly equal step currents, so the solvers' different Newton residuals show in its last printed digit. The datasheet table (`spec/table.md`, five significant digits) is the same for both runs. A second run with the default solver gave every value of the CI run of a35e408 exactly. The check decks of `make sink-vdsat`, `make mirror-op` and `make ota-op` run outside the sign-off, on ngspice's default solver. On a clean clone of commit b427a4a, `.ci/run` took 26.9 CPU minutes in all (60.8 for a35e408), and its sign-off gave every value of the KLU run above exactly. With the switch cells, `dac_core` and the `ota_loop`, `driver_edge` and `out_gate` testbenches, `.ci/run` on a clean clone of 03aa351 took 45.2 CPU minutes (39.4 for cf80dec), of which the nine `ota_loop` runs take about 6.3 (the dac_core note, section Run time). Its sign-off gave every value of the run of 4a903e0 again except the 18 of `driver_edge` and `driver_nonoverlap`, which the shorted driver dummies moved (the slowest edge at ss and 125 C from 0.347 to 0.235 ns), and the trim mirror's step DNL, which moved in the sixth digit as above.
+Both ended SIGNOFF OPEN with the same checks passing and 9 of 9 faults caught. Of the 250 values in `spec/values.csv` and the 73 figures of `report.json`, 211 values and 71 figures are identical. The others are the trim mirror's step DNL (`trim_step_dnl` at 8 of 9 corner points and `trim_step_dnl_mismatch` in 30 of 40 samples), which move in the sixth significant digit, and the 3-sigma input offset of `pair_offset`, which moves in the seventh. The largest relative difference is 1.5e-5 (`trim_step_dnl` at tt and 125 C, 0.0200662 against 0.0200659). The DNL is a difference of nearly equal step currents, so the solvers' different Newton residuals show in its last printed digit. The datasheet table (`spec/table.md`, five significant digits) is the same for both runs. A second run with the default solver gave every value of the CI run of a35e408 exactly. The check decks of `make sink-vdsat`, `make mirror-op` and `make ota-op` run outside the sign-off, on ngspice's default solver. On a clean clone of commit b427a4a, `.ci/run` took 26.9 CPU minutes in all (60.8 for a35e408), and its sign-off gave every value of the KLU run above exactly. With the switch cells, `dac_core` and the `ota_loop`, `driver_edge` and `out_gate` testbenches, `.ci/run` on a clean clone of 03aa351 took 45.2 CPU minutes (39.4 for cf80dec), of which the nine `ota_loop` runs take about 6.3 (the dac_core note, section Run time). Its sign-off gave every value of the run of 4a903e0 again except the 18 of `driver_edge` and `driver_nonoverlap`, which the shorted driver dummies moved (the slowest edge at ss and 125 C from 0.347 to 0.235 ns), and the trim mirror's step DNL, which moved in the sixth digit as above. The CM testbenches `ota_cm` (49 runs of 4 clock cycles) and `cmfb_step` (9 runs, and 9 more for each of its two planted faults) took the `.ci/run` of a clean clone of 7390e4e from 36.4 CPU minutes (d906414) to 92.3, while other jobs shared the machine. A cycle of these decks costs about 6.8 CPU seconds, which leaves no room in the 100 minutes for the stage's testbenches yet (the design review, item L7).
 
 ## Layout
 
@@ -59,7 +61,7 @@ Both ended SIGNOFF OPEN with the same checks passing and 9 of 9 faults caught. O
 | `src/` | the compiler |
 | `cells/` | descriptions, one cell per file |
 | `netlist/`, `lef/` | generated views, committed and compared with fresh ones by the sign-off |
-| `benches/` | ngspice testbenches, the shared trim search `trim_search.inc`, and `checks/` decks that make targets run |
+| `benches/` | ngspice testbenches, the shared trim search `trim_search.inc` and trim replica `trim_replica.inc`, the generated DWA pattern `dwa_code5.inc`, and `checks/` decks that make targets run |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `scripts/` | Python and Tcl scripts of the own checks |
 | `tests/cases/`, `tests/faults/`, `tests/python/` | test inputs written here, planted fault patches, tests of the scripts |
