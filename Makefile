@@ -101,28 +101,28 @@ ota-op:
 switch-op:
 	$(call corner_checks,switch_op,^[a-z_0-9]+ = )
 
-# the OTA's output capacitance, dac_core's load at OUTP with VG held and the MiM
-# loads, at tt and 27 C and code CODE, for the hand check of the loop's crossover
-loop-load:
-	@rm -rf build/loop_load && mkdir -p build/loop_load
-	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/loop_load/.spiceinit
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/loop_load/models.spice
-	printf '.temp 27\n.param code=%s\n' $(CODE) > build/loop_load/setup.spice
-	cat netlist/*.spice > build/loop_load/cells.spice
-	cd build/loop_load && ngspice -b ../../benches/checks/loop_load.sp > run.log 2>&1
-	@grep -E '_pf(_phi[12])? = ' build/loop_load/run.log
+# a check deck of benches/checks at tt and 27 C and code CODE, on the schematic;
+# $(1) names the deck and $(2) the lines of its log to show
+define typical_check
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/$(1)/.spiceinit
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/$(1)/models.spice
+	printf '.temp 27\n.param code=%s\n' $(CODE) > build/$(1)/setup.spice
+	cat netlist/*.spice > build/$(1)/cells.spice
+	cd build/$(1) && ngspice -b ../../benches/checks/$(1).sp > run.log 2>&1
+	@grep -E '$(2)' build/$(1)/run.log
+endef
 
-# the CM loop in static PHI1 at tt and 27 C and code CODE: the CMFB device's gm,
-# the sense capacitor, the share k of an output step at CMC and the loads, for
-# the hand check of the time constant that cmfb_step fits after its kick
+# the OTA's output capacitance, dac_core's load at OUTP with VG held and the MiM
+# loads, for the hand check of the loop's crossover
+loop-load:
+	$(call typical_check,loop_load,_pf(_phi[12])? = )
+
+# the CM loop in static PHI1: the CMFB device's gm, the sense capacitor, the
+# share k of an output step at CMC and the loads, for the hand check of the
+# time constant that cmfb_step fits after its kick
 cm-loop:
-	@rm -rf build/cm_loop && mkdir -p build/cm_loop
-	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/cm_loop/.spiceinit
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/cm_loop/models.spice
-	printf '.temp 27\n.param code=%s\n' $(CODE) > build/cm_loop/setup.spice
-	cat netlist/*.spice > build/cm_loop/cells.spice
-	cd build/cm_loop && ngspice -b ../../benches/checks/cm_loop.sp > run.log 2>&1
-	@grep -E '^[a-z_]+ = ' build/cm_loop/run.log
+	$(call typical_check,cm_loop,^[a-z_]+ = )
 
 # ota_cm at tt and 27 C over 60 cycles instead of 4, on the schematic, for the
 # comparison of the 4-cycle extrapolation with the settled output CM error;

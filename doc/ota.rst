@@ -404,7 +404,7 @@ on CMC each cycle. Loop gain divides neither term.
      - -5 to +9 mV over the corners (``make ota-op``, static)
      - 4.06 mV at the end of the fourth PHI2
    * - q / (2 C_r)
-     - at most 3.0 mV by hand: half the channel of 0.42 / 0.15 um at 0.67 V
+     - at most 3.0 mV, from half the channel of 0.42 / 0.15 um at 0.67 V
        of overdrive (0.17 fC) and 0.19 fC of overlap for each of the two
        CMC switches, 0.72 fC over 2 x 120 fF
      - 0.05 mV, the rest of ``cm_error_mv`` (4.11 mV), because a switch
@@ -580,8 +580,8 @@ figure is then
 The same AC run with CMC free gives the loop's admittance, 133.5 uS and
 1.207 pF, or 9.04 ns. ``cmfb_step`` fits 8.07 ns at tt and 27 C from the
 kick (39.49, 20.93 and 11.44 mV at 5, 10 and 15 ns), 19 % under the hand
-figure, where a factor of 2 would show. The kick's peak by hand, 100 fC
-over 1.368 pF, is 73.1 mV against 75.6 mV. Below a few MHz the free loop's
+figure, where a factor of 2 would show. The kick's peak as a hand figure,
+100 fC over 1.368 pF, is 73.1 mV against 75.6 mV. Below a few MHz the free loop's
 apparent capacitance falls (0.68 pF at 1 MHz), a slower CM path that these
 figures leave out.
 
