@@ -6,7 +6,7 @@ CONFIG := signoff/dac.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile sink-vdsat mirror-op ota-op switch-op loop-load cm-loop cm-long clean
+.PHONY: all tumbl views update-views check-geometry check-magic check-openroad check-python signoff test lock bench-compile sink-vdsat mirror-op ota-op switch-op loop-load cm-loop cm-long cmfb-phase-end clean
 
 all: views signoff
 
@@ -142,6 +142,20 @@ cm-long:
 	  last = v[39:59]; \
 	  print('cycles 2 to 4 extrapolate to %.4f mV' % c.fixed_point(v[:4])[0]); \
 	  print('cycles 40 to 59 read %.4f to %.4f mV, mean %.4f mV; cycle 60 reads %.4f mV' % (min(last), max(last), sum(last) / len(last), v[59]))"
+
+# cmfb_step at tt and 27 C on the schematic, which fails when the output CM
+# where the phases end is over 20 mV; the faults check plants the open sense
+# capacitor against it, because the excursion row is not met without a fault
+cmfb-phase-end:
+	@rm -rf build/cmfb_phase_end && mkdir -p build/cmfb_phase_end
+	(cat $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit; echo "set num_threads=1") > build/cmfb_phase_end/.spiceinit
+	cat netlist/*.spice > build/cmfb_phase_end/cells.spice
+	(echo "cmfb_step at tt and 27 C"; \
+	 echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	 echo ".option klu"; echo ".temp 27"; echo ".param vdd=1.8"; echo ".include cells.spice"; \
+	 sed -e '1d' -e 's|$$ROOT|$(CURDIR)|g' benches/cmfb_step.sp) > build/cmfb_phase_end/run.sp
+	cd build/cmfb_phase_end && ngspice -b run.sp > run.log 2>&1
+	python3 scripts/figure_limit.py build/cmfb_phase_end/run.log phase_end_mv 20
 
 clean:
 	rm -rf build target

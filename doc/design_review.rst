@@ -137,7 +137,8 @@ Findings
        CMFB). ``cmfb_kick_recovery`` is met at the nine points (at most
        0.41 mV) and ``cmfb_step_excursion`` is unmet (up to 34.5 mV at ff
        and 125 C, from the switches' charge after each PHI2 edge). The CM
-       where the phases end (``cmfb_step_phase_end``, at most 12.5 mV)
+       where the phases end (stretch row ``cmfb_step_phase_end``, at most
+       12.5 mV, and the own check ``make cmfb-phase-end`` at tt and 27 C)
        catches ``cmfb_sense_open`` at 198 to 216 mV, and
        ``cmfb_kick_recovery`` catches ``cmfb_sense_open_both`` at 68 to
        88 mV, in the faults check of the ``.ci/run`` of 7390e4e.
@@ -1175,8 +1176,10 @@ items DR6, DR7, L5, L7, L9 and L10, with a draft of the OTA's CMFB section.
      - serious
      - Fixed. ``cmfb_step_excursion`` takes the peak at any instant and is
        unmet in the pending list with its best figure and three recorded
-       attempts. The phase-end reading is the own row
-       ``cmfb_step_phase_end``, which catches ``cmfb_sense_open``.
+       attempts. The phase-end reading is the stretch row
+       ``cmfb_step_phase_end``, and the own check ``make cmfb-phase-end``
+       (``scripts/figure_limit.py`` and its tests) catches
+       ``cmfb_sense_open`` with it at tt and 27 C.
    * - C2
      - Steps under 0.1 mV gave the last value, not the fixed point, so the
        tt figure was 4.34 mV against 4.06 mV settled, and a drift of

@@ -446,7 +446,7 @@ read again by the extrapolation of e114ab3. The row that 7390e4e called
    * - ``cmfb_step_excursion``
      - 13.40 to 34.51 mV, over 20 mV at four points
      - 20 mV
-   * - ``cmfb_step_phase_end``
+   * - ``cmfb_step_phase_end`` (stretch)
      - 0.95 to 12.47 mV
      - 20 mV
    * - ``cmfb_kick_recovery``
@@ -589,7 +589,12 @@ Faults
 ~~~~~~
 
 Each fault is a patch of ``cells/ota.toml`` that the sign-off applies to a
-copy. The figures are from the faults check of the same run.
+copy. The figures are from the faults check of the same run. Because
+``cmfb_step_excursion`` is unmet without a fault, the one-capacitor fault
+is named against an own check, ``make cmfb-phase-end``, which runs
+``cmfb_step`` at tt and 27 C and fails when ``phase_end_mv`` is over 20 mV
+(5.27 mV as drawn and 205.7 mV with the fault, runs of this change). The
+stretch row ``cmfb_step_phase_end`` gives the same figure at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -602,7 +607,7 @@ copy. The figures are from the faults check of the same run.
    * - ``cmfb_sense_open`` (C_s of the P side left out)
      - 198.0 to 215.6
      - 0.45 to 1.29
-     - ``cmfb_step_phase_end``
+     - ``make cmfb-phase-end``
    * - ``cmfb_sense_open_both``
      - 24.4 to 71.3
      - 68.5 to 87.7
@@ -641,10 +646,11 @@ Changes from the architecture
      - The 49 runs of ``ota_cm`` take about 28 of the 92.3 CPU minutes of the
        ``.ci/run`` of 7390e4e at 4 cycles, and cycles 2 to 4 extrapolate to
        within 0.05 mV of 60 cycles (section CMFB).
-   * - ``cmfb_step_phase_end`` beside ``cmfb_step_excursion``
-     - The excursion at any instant is unmet on the healthy design, so the
-       planted fault ``cmfb_sense_open`` is named against the CM at the
-       phase ends, which it moves by 198 to 216 mV (section CMFB).
+   * - ``cmfb_sense_open`` caught by an own check, not a row
+     - The excursion at any instant is unmet on the design as drawn, and the
+       locked pending list admits no binding row beside it, so the fault is
+       named against ``make cmfb-phase-end``, the CM at the phase ends at tt
+       and 27 C, which it moves by 198 to 216 mV (section CMFB).
    * - The CMC servo of every AC and noise testbench drives CMC through a
        1e12 H inductor instead of 1 TOhm
      - With 1 TOhm, the leakage of the CMFB switches into CMC set the

@@ -54,7 +54,7 @@ Two more checks read the views as the codec team will. `make check-magic` reads 
 
 ## Testbenches
 
-A testbench in `benches/` is a plain ngspice deck that the sign-off runs at every corner and temperature of its rows. OTA testbenches close both loops at DC as the plan's Verification section says, print the operating point and stop with a line beginning `Error:`, which voids the run, when it is off. The trim search `benches/trim_search.inc` is shared by every testbench that needs a code and is pulled in with `.include $ROOT/benches/trim_search.inc`. It measures the UGF at 27 C for the 16 codes of the OTA whose trim bits follow the source `vsearch` and leaves the code in the variable `trim_code`, so a testbench whose DUT is not that OTA applies the code to its DUT. A testbench that includes it lists `trim_ugf` in its `may_fail`. With the variable `trim_bisect` set it bisects the codes instead (4 or 5 sweeps from 10 to 300 MHz), which holds where the UGF rises with the code, and every failed code on its path voids the run. Every testbench but `ota_ac` searches a replica OTA on its own supply and phases, `benches/trim_replica.inc`, and applies the code to its DUT. Its tests (`tests/python/test_trim_search.py`) and those of the `ota_ac` logic (`tests/python/test_ota_ac.py`) run the decks on behavioural stand-ins in plain ngspice. `scripts/noise_share.py`, the post script of `ota_noise`, sums each instance's share of the noise. `scripts/cm_extrapolate.py`, the post script of `ota_cm`, takes the fixed point of the last three end-of-PHI2 CM values (Aitken's extrapolation), and `scripts/dwa_pattern.py` writes the D sources of a DWA code pattern (`benches/dwa_code5.inc`, whose first line gives the command). Their tests are `tests/python/test_cm_extrapolate.py` and `tests/python/test_dwa_pattern.py`, and `tests/python/test_cm_benches.py` holds the clocks, kick and read instants of `ota_cm` and `cmfb_step`.
+A testbench in `benches/` is a plain ngspice deck that the sign-off runs at every corner and temperature of its rows. OTA testbenches close both loops at DC as the plan's Verification section says, print the operating point and stop with a line beginning `Error:`, which voids the run, when it is off. The trim search `benches/trim_search.inc` is shared by every testbench that needs a code and is pulled in with `.include $ROOT/benches/trim_search.inc`. It measures the UGF at 27 C for the 16 codes of the OTA whose trim bits follow the source `vsearch` and leaves the code in the variable `trim_code`, so a testbench whose DUT is not that OTA applies the code to its DUT. A testbench that includes it lists `trim_ugf` in its `may_fail`. With the variable `trim_bisect` set it bisects the codes instead (4 or 5 sweeps from 10 to 300 MHz), which holds where the UGF rises with the code, and every failed code on its path voids the run. Every testbench but `ota_ac` searches a replica OTA on its own supply and phases, `benches/trim_replica.inc`, and applies the code to its DUT. Its tests (`tests/python/test_trim_search.py`) and those of the `ota_ac` logic (`tests/python/test_ota_ac.py`) run the decks on behavioural stand-ins in plain ngspice. `scripts/noise_share.py`, the post script of `ota_noise`, sums each instance's share of the noise. `scripts/cm_extrapolate.py`, the post script of `ota_cm`, takes the fixed point of the last three end-of-PHI2 CM values (Aitken's extrapolation), and `scripts/dwa_pattern.py` writes the D sources of a DWA code pattern (`benches/dwa_code5.inc`, whose first line gives the command). `scripts/figure_limit.py` holds one figure of a log to a largest value for the own check `make cmfb-phase-end`. Their tests are `tests/python/test_cm_extrapolate.py`, `tests/python/test_dwa_pattern.py` and `tests/python/test_figure_limit.py`, and `tests/python/test_cm_benches.py` holds the clocks, kick and read instants of `ota_cm` and `cmfb_step`.
 
 Two more includes serve the loop and the switches. `benches/loop_probe.inc` prints the operating-point guard, then takes Tian's two injections (voltage and current) at one break of a differential loop and leaves the phase margin, crossover and feedback factor in nutmeg variables, together with the state of the lowest margin probed so far. A testbench puts the four sources `vprobep`, `vproben`, `iprobep` and `iproben` at the break and names its nodes in `probe_*` variables. `benches/gate_edges.inc` reads a two-phase transient and gives the slowest 10 to 90 % edge of the listed switch gates and the break left between the phases at those gates. Their tests (`tests/python/test_loop_probe.py`, `tests/python/test_gate_edges.py`) run them on stand-ins whose figures are known: the probe against the same loop opened where no current flows and against a two-pole hand figure, the edges against linear ramps.
 

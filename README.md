@@ -27,6 +27,7 @@ Other targets:
 | `make loop-load CODE=4` | the OTA's output capacitance in each phase, dac_core's load at OUTP with VG held and the MiM loads, at tt and 27 C, for the hand check of the loop's crossover |
 | `make cm-loop CODE=4` | the CM loop of the OTA with dac_core in static PHI1 at tt and 27 C: the CMFB device's gm, the sense capacitor, the share of an output CM step at CMC and the loads, for the hand check of the time constant that `cmfb_step` fits |
 | `make cm-long` | `ota_cm` over 60 cycles at tt and 27 C, with the extrapolation of its first 4 cycles beside the settled CM error |
+| `make cmfb-phase-end` | `cmfb_step` at tt and 27 C, which fails when the output CM where the phases end is over 20 mV; the own check that catches the planted fault `cmfb_sense_open` |
 | `make lock` | copies the locked specification from the shared folder |
 
 ## Tools
