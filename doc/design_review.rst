@@ -368,7 +368,7 @@ below.
      - Partly built. KLU cuts the sign-off as it stands (README, section
        Sign-off). ``ota_cm`` runs 4 cycles and ``cmfb_step`` 5.4, each at
        about 6.8 CPU s a cycle rather than 2.3, and every replica bisects its
-       code. The ``.ci/run`` of 7390e4e took 92.3 CPU minutes, so the stage's
+       code. The ``.ci/run`` of f1537b9 took 89.0 CPU minutes, so the stage's
        testbenches do not fit until a cycle costs less.
    * - L8
      - The -40 C stand-in for the resistor temperature coefficients replaced
@@ -1200,8 +1200,8 @@ items DR6, DR7, L5, L7, L9 and L10, with a draft of the OTA's CMFB section.
      - A cycle costs about twice the plan's 2.3 s, so the stage's
        testbenches will not fit the CPU budget.
      - minor
-     - Open. The README gives 92.3 CPU minutes for the ``.ci/run`` of
-       7390e4e and L7 says that the stage's testbenches do not fit yet.
+     - Open. The README gives 89.0 CPU minutes for the ``.ci/run`` of
+       f1537b9 and L7 says that the stage's testbenches do not fit yet.
    * - C5
      - The ``dac_core`` note still gave the old gate edges, and the
        cross-coupled inverters draw current at every PHI2 edge.

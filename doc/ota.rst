@@ -407,11 +407,12 @@ on CMC each cycle. Loop gain divides neither term.
      - at most 3.0 mV, from half the channel of 0.42 / 0.15 um at 0.67 V
        of overdrive (0.17 fC) and 0.19 fC of overlap for each of the two
        CMC switches, 0.72 fC over 2 x 120 fF
-     - 0.05 mV, the rest of ``cm_error_mv`` (4.11 mV), because a switch
-       gives back nearly the charge that it drew when it closed
+     - 0.05 mV, the rest of ``cm_error_mv`` (4.11 mV), far under the
+       bound, which counts no charge drawn back when a switch closes
    * - mismatch, 40 samples at tt
      - 
-     - sigma 7.4 mV, nearly all of it in CMC - VBN
+     - sigma 7.43 mV, of which CMC - VBN has 7.29 mV and the rest 0.17 mV
+       (the ``.ci/run`` of f1537b9)
 
 The injection bound is under the 5 mV that the architecture gives C_r. The
 mismatch term is not. A current error between the sinks and the top
@@ -643,8 +644,8 @@ Changes from the architecture
      - The MiM primitive's smallest unit is 7.6 um, which its two met5
        straps need, and C_r = C_s / 4 must be one whole unit.
    * - ``ota_cm`` runs 4 cycles instead of 10
-     - The 49 runs of ``ota_cm`` take about 28 of the 92.3 CPU minutes of the
-       ``.ci/run`` of 7390e4e at 4 cycles, and cycles 2 to 4 extrapolate to
+     - The 49 runs of ``ota_cm`` take about 28 of the 89.0 CPU minutes of the
+       ``.ci/run`` of f1537b9 at 4 cycles, and cycles 2 to 4 extrapolate to
        within 0.05 mV of 60 cycles (section CMFB).
    * - ``cmfb_sense_open`` caught by an own check, not a row
      - The excursion at any instant is unmet on the design as drawn, and the

@@ -53,7 +53,7 @@ Every simulation of the sign-off runs on ngspice's KLU solver (`[spice] options 
 | default solver | 60.9 | 16.4 | 601 s | 381 s |
 | KLU | 25.7 | 9.4 | 292 s | 269 s |
 
-Both ended SIGNOFF OPEN with the same checks passing and 9 of 9 faults caught. Of the 250 values in `spec/values.csv` and the 73 figures of `report.json`, 211 values and 71 figures are identical. The others are the trim mirror's step DNL (`trim_step_dnl` at 8 of 9 corner points and `trim_step_dnl_mismatch` in 30 of 40 samples), which move in the sixth significant digit, and the 3-sigma input offset of `pair_offset`, which moves in the seventh. The largest relative difference is 1.5e-5 (`trim_step_dnl` at tt and 125 C, 0.0200662 against 0.0200659). The DNL is a difference of nearly equal step currents, so the solvers' different Newton residuals show in its last printed digit. The datasheet table (`spec/table.md`, five significant digits) is the same for both runs. A second run with the default solver gave every value of the CI run of a35e408 exactly. The check decks of `make sink-vdsat`, `make mirror-op` and `make ota-op` run outside the sign-off, on ngspice's default solver. On a clean clone of commit b427a4a, `.ci/run` took 26.9 CPU minutes in all (60.8 for a35e408), and its sign-off gave every value of the KLU run above exactly. With the switch cells, `dac_core` and the `ota_loop`, `driver_edge` and `out_gate` testbenches, `.ci/run` on a clean clone of 03aa351 took 45.2 CPU minutes (39.4 for cf80dec), of which the nine `ota_loop` runs take about 6.3 (the dac_core note, section Run time). Its sign-off gave every value of the run of 4a903e0 again except the 18 of `driver_edge` and `driver_nonoverlap`, which the shorted driver dummies moved (the slowest edge at ss and 125 C from 0.347 to 0.235 ns), and the trim mirror's step DNL, which moved in the sixth digit as above. The CM testbenches `ota_cm` (49 runs of 4 clock cycles) and `cmfb_step` (9 runs, and 9 more for each of its two planted faults) took the `.ci/run` of a clean clone of 7390e4e from 36.4 CPU minutes (d906414) to 92.3, while other jobs shared the machine. A cycle of these decks costs about 6.8 CPU seconds, which leaves no room in the 100 minutes for the stage's testbenches yet (the design review, item L7).
+Both ended SIGNOFF OPEN with the same checks passing and 9 of 9 faults caught. Of the 250 values in `spec/values.csv` and the 73 figures of `report.json`, 211 values and 71 figures are identical. The others are the trim mirror's step DNL (`trim_step_dnl` at 8 of 9 corner points and `trim_step_dnl_mismatch` in 30 of 40 samples), which move in the sixth significant digit, and the 3-sigma input offset of `pair_offset`, which moves in the seventh. The largest relative difference is 1.5e-5 (`trim_step_dnl` at tt and 125 C, 0.0200662 against 0.0200659). The DNL is a difference of nearly equal step currents, so the solvers' different Newton residuals show in its last printed digit. The datasheet table (`spec/table.md`, five significant digits) is the same for both runs. A second run with the default solver gave every value of the CI run of a35e408 exactly. The check decks of `make sink-vdsat`, `make mirror-op` and `make ota-op` run outside the sign-off, on ngspice's default solver. On a clean clone of commit b427a4a, `.ci/run` took 26.9 CPU minutes in all (60.8 for a35e408), and its sign-off gave every value of the KLU run above exactly. With the switch cells, `dac_core` and the `ota_loop`, `driver_edge` and `out_gate` testbenches, `.ci/run` on a clean clone of 03aa351 took 45.2 CPU minutes (39.4 for cf80dec), of which the nine `ota_loop` runs take about 6.3 (the dac_core note, section Run time). Its sign-off gave every value of the run of 4a903e0 again except the 18 of `driver_edge` and `driver_nonoverlap`, which the shorted driver dummies moved (the slowest edge at ss and 125 C from 0.347 to 0.235 ns), and the trim mirror's step DNL, which moved in the sixth digit as above. The CM testbenches `ota_cm` (49 runs of 4 clock cycles) and `cmfb_step` (9 runs, 9 more for the planted fault `cmfb_sense_open_both` and two for `make cmfb-phase-end` under `cmfb_sense_open`) took the `.ci/run` of a clean clone from 36.4 CPU minutes (d906414) to 89.0 (f1537b9, 331 tests passed, 11 of 11 faults caught). A cycle of these decks costs about 6.8 CPU seconds, which leaves no room in the 100 minutes for the stage's testbenches yet (the design review, item L7).
 
 ## Layout
 
