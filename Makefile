@@ -124,37 +124,36 @@ loop-load:
 cm-loop:
 	$(call typical_check,cm_loop,^[a-z_]+ = )
 
-# ota_cm at tt and 27 C over 60 cycles instead of 4, on the schematic, for the
-# comparison of the 4-cycle extrapolation with the settled output CM error;
-# the first 4 cycles of this run are those of a 4-cycle run
-cm-long:
-	@rm -rf build/cm_long && mkdir -p build/cm_long
-	(cat $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit; echo "set num_threads=1") > build/cm_long/.spiceinit
-	cat netlist/*.spice > build/cm_long/cells.spice
-	(echo "ota_cm over 60 cycles at tt and 27 C"; \
+# a testbench of benches/ at tt and 27 C on the schematic, outside the sign-off,
+# in build/$(1)/run.log; $(2) is the testbench and $(3) a sed expression for it
+define typical_bench
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	(cat $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit; echo "set num_threads=1") > build/$(1)/.spiceinit
+	cat netlist/*.spice > build/$(1)/cells.spice
+	(echo "$(2) at tt and 27 C"; \
 	 echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
 	 echo ".option klu"; echo ".temp 27"; echo ".param vdd=1.8"; echo ".include cells.spice"; \
-	 sed -e '1d' -e 's/^\.param cycles = 4$$/.param cycles = 60/' -e 's|$$ROOT|$(CURDIR)|g' benches/ota_cm.sp) > build/cm_long/run.sp
+	 sed -e '1d' -e '$(3)' -e 's|$$ROOT|$(CURDIR)|g' benches/$(2).sp) > build/$(1)/run.sp
+	cd build/$(1) && ngspice -b run.sp > run.log 2>&1
+endef
+
+# ota_cm over 60 cycles instead of 4, for the comparison of the 4-cycle
+# extrapolation with the settled output CM error; the first 4 cycles of this
+# run are those of a 4-cycle run
+cm-long:
+	$(call typical_bench,cm_long,ota_cm,s/^\.param cycles = 4$$/.param cycles = 60/)
 	grep -q '^\.param cycles = 60$$' build/cm_long/run.sp
-	cd build/cm_long && ngspice -b run.sp > run.log 2>&1
 	@python3 -c "import sys; sys.path.insert(0, 'scripts'); import cm_extrapolate as c; \
 	  v = c.read_values(open('build/cm_long/run.log').read()); \
 	  last = v[39:59]; \
 	  print('cycles 2 to 4 extrapolate to %.4f mV' % c.fixed_point(v[:4])[0]); \
 	  print('cycles 40 to 59 read %.4f to %.4f mV, mean %.4f mV; cycle 60 reads %.4f mV' % (min(last), max(last), sum(last) / len(last), v[59]))"
 
-# cmfb_step at tt and 27 C on the schematic, which fails when the output CM
-# where the phases end is over 20 mV; the faults check plants the open sense
-# capacitor against it, because the excursion row is not met without a fault
+# cmfb_step, which fails when the output CM where the phases end is over
+# 20 mV; the faults check plants the open sense capacitor against it, because
+# the excursion row is not met without a fault
 cmfb-phase-end:
-	@rm -rf build/cmfb_phase_end && mkdir -p build/cmfb_phase_end
-	(cat $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit; echo "set num_threads=1") > build/cmfb_phase_end/.spiceinit
-	cat netlist/*.spice > build/cmfb_phase_end/cells.spice
-	(echo "cmfb_step at tt and 27 C"; \
-	 echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
-	 echo ".option klu"; echo ".temp 27"; echo ".param vdd=1.8"; echo ".include cells.spice"; \
-	 sed -e '1d' -e 's|$$ROOT|$(CURDIR)|g' benches/cmfb_step.sp) > build/cmfb_phase_end/run.sp
-	cd build/cmfb_phase_end && ngspice -b run.sp > run.log 2>&1
+	$(call typical_bench,cmfb_phase_end,cmfb_step,)
 	python3 scripts/figure_limit.py build/cmfb_phase_end/run.log phase_end_mv 20
 
 clean:
