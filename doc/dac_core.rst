@@ -87,9 +87,11 @@ nanoseconds. The VREFN switch is therefore as wide as the VREFP switch
 (2 x 3 um), so that the two leave nearly equal charges of opposite sign, and
 two buffer inverters cross-coupled between P2 and P2B hold each edge of one
 until the other moves, so that every OUT gate's nfet and pfet switch
-together. In ``cmfb_step`` at ss and -40 C these two changes took the
-largest output-CM excursion from 33.8 mV to 23.1 mV. What is left is given
-by the stretch row ``cmfb_edge_peak`` (the OTA's note, section CMFB).
+together. In ``cmfb_step`` (``signoff sim`` runs during this change) the
+cross-coupling took the largest output-CM excursion at tt and 27 C from
+33.7 to 15.1 mV, and the wider VREFN switch took it at ss and -40 C from
+33.8 to 23.1 mV. What is left misses the row ``cmfb_step_excursion`` (the
+OTA's note, section CMFB).
 
 Switches
 --------

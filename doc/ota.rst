@@ -545,7 +545,7 @@ the VG switches. Three versions of ``dac_core`` were run:
    * - as drawn before this change
      - 33.7 mV at tt and 27 C, the only point run
    * - P2 and P2B cross-coupled
-     - 33.8 mV at ss and -40 C (13.3 mV at tt and 27 C)
+     - 33.8 mV at ss and -40 C (15.1 mV at tt and 27 C)
    * - and the VREFN switch as wide as the VREFP switch
      - 34.5 mV at ff and 125 C (23.1 mV at ss and -40 C)
 
