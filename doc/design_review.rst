@@ -1240,3 +1240,23 @@ The review found no failing case in the phase sources, the kick, the read
 instants, the initial states, the guards' values, the hand figure's
 arithmetic, the trim bisection and its tests, the fault patches or the
 pending edits.
+
+Finding filed as an issue
+-------------------------
+
+Its runs are not repeated in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Identifier
+     - Finding
+     - Severity
+     - State
+   * - E1
+     - With the primitives' extracted netlists, ``ota_ugf`` falls under
+       30 MHz and ``trim_found`` fails at tt and ss. The schematics leave out
+       junction capacitance.
+     - serious
+     - Open in the pending list and the OTA's note.

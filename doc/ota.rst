@@ -35,7 +35,10 @@ Ports
      - inputs, at VCMI (0.20 V) in the DAC stage
    * - OUTP, OUTN
      - output
-     - outputs, CM at VCMO. OUTP falls when VGP rises.
+     - outputs, CM at VCMO. OUTP falls when VGP rises. The load is up to
+       1 pF a side of kit MiM capacitance (sky130_fd_pr__cap_mim_m3_1),
+       which moves with the cap corner. A fixed 1 pF at ff and 125 C takes
+       the UGF at the chosen trim code under 30 MHz.
    * - CMC
      - inout
      - CMFB control node, brought out so that testbenches can set its DC level
@@ -619,7 +622,7 @@ CM by about half of OUTN's move, while the kick still decays at about half
 the loop gain. With neither, CMC floats in PHI1 and the kick stays.
 
 Changes from the architecture
-----------------------------
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -703,5 +706,12 @@ Limits of this view
 
 The figures are those of the schematic. The extracted OTA comes with its
 tile plan.
+With the primitive cells' extracted netlists in place of their schematics
+inside ``ota`` and ``dac_core``, the UGF at the chosen codes falls under
+30 MHz and no code meets the trim search's 38 MHz target at tt and ss, so
+``ota_ugf`` and ``trim_found`` are not met after extraction.
+The schematic netlists carry no diffusion areas (ad, as, pd and ps), so the
+models leave out the devices' junction capacitance and the schematic UGF is
+optimistic.
 ``noise_share.py`` groups devices by their instance under ``xdut``, which an
 extracted netlist will name differently.

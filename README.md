@@ -2,7 +2,7 @@
 
 TUMBL compiles matched SKY130 layout from tiled unit cells. One TOML description of a cell gives its SPICE netlist, its GDS and its LEF abstract, through the Rust compiler `tumbl`. Its first product is the analog half of a 15-level third-order delta-sigma audio DAC: a fully differential DCT-SRC stage (`dac_stage`) at 2.8224 MHz with 14 MiM units per side driven by DWA, a folded-cascode OTA with switched-capacitor CMFB and a 4-bit bias trim.
 
-Twenty-nine primitive cells are built and pass the DRC, LVS, PEX and LEF checks of the sign-off: the MiM unit array `dac_caparray`, the series resistors and VCMI divider `dac_series_res`, the VCMI decoupling `dac_vcmi_decap`, the OTA's trim mirror `ota_trim_mirror`, the OTA's devices (`ota_input_pair`, `ota_sink_pair`, `ota_cmfb_pair`, the cascodes, sources, bias diodes and legs, switches and CMFB capacitors), the DAC unit's switches (`dac_vrefp_switch`, `dac_vrefn_switch` and the low-threshold transmission gate `dac_out_gate`), the top-plate switches `dac_top_switch` and the driver devices, each an ABBA pair, a single device, a transmission gate or a MiM array inside its guard rings. The OTA itself, `ota`, and the DAC core, `dac_core` (the array, resistors, switches and drivers), are built as schematics of those cells (composite descriptions without a tile plan). The OTA's gain, UGF and trim rows, the loop's phase margin and the CMFB's step and kick rows are met on the schematic at every corner and temperature, and the OUT gate's on-resistance on its extracted layout. The sign-off as a whole is open. The layouts of the OTA and the DAC core and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
+Twenty-nine primitive cells are built and pass the DRC, LVS, PEX and LEF checks of the sign-off: the MiM unit array `dac_caparray`, the series resistors and VCMI divider `dac_series_res`, the VCMI decoupling `dac_vcmi_decap`, the OTA's trim mirror `ota_trim_mirror`, the OTA's devices (`ota_input_pair`, `ota_sink_pair`, `ota_cmfb_pair`, the cascodes, sources, bias diodes and legs, switches and CMFB capacitors), the DAC unit's switches (`dac_vrefp_switch`, `dac_vrefn_switch` and the low-threshold transmission gate `dac_out_gate`), the top-plate switches `dac_top_switch` and the driver devices, each an ABBA pair, a single device, a transmission gate or a MiM array inside its guard rings. The OTA itself, `ota`, and the DAC core, `dac_core` (the array, resistors, switches and drivers), are built as schematics of those cells (composite descriptions without a tile plan). The OTA's gain, UGF and trim rows, the loop's phase margin and the CMFB's kick row are met on the schematic at every corner and temperature, and the OUT gate's on-resistance on its extracted layout. The UGF and trim rows are not met with the primitive cells' extracted netlists in place of their schematics, and the CMFB's step excursion is not met on the schematic. The sign-off as a whole is open. The layouts of the OTA and the DAC core and the stage itself are not built yet. [signoff/pending](signoff/pending) lists every row, cell and fault that is not built or not met yet, with its reason. [DEVELOPERS.md](DEVELOPERS.md) describes how cells, checks and planted faults are added.
 
 ## Set-up
 
