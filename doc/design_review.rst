@@ -1255,8 +1255,8 @@ Its runs are not repeated in the project.
      - Severity
      - State
    * - E1
-     - With the primitives' extracted netlists, ``ota_ugf`` falls under
-       30 MHz and ``trim_found`` fails at tt and ss. The schematics leave out
-       junction capacitance.
+     - With the primitives' extracted netlists, the UGF falls under 30 MHz
+       (``ota_ugf``) and ``trim_found`` fails at tt and ss. The schematic
+       netlists leave out junction capacitance.
      - serious
      - Open in the pending list and the OTA's note.
